@@ -1,0 +1,43 @@
+# IWAKE build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SETUP := build/setup.done
+
+.PHONY: sim test pytest signoff devices sweep clean
+
+# install Python packages once
+$(SETUP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# start-up bench at the typical corner
+sim: $(SETUP)
+	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35,iload=1e-6
+
+# unit tests, then every sign-off configuration, then the open items
+test: $(SETUP)
+	$(PYTHON) -m pytest -v tests
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+pytest: $(SETUP)
+	$(PYTHON) -m pytest -v tests
+
+# device currents per micron at the three corners
+devices: $(SETUP)
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/iwake.toml devices --corner $$corner; done
+
+# pump sizing sweep at ss_cold, outside CI
+sweep: $(SETUP)
+	$(PYTHON) benches/sweep/pump_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* IWAKE top level
+.include "iwake_clkbuf.spice"
+.include "iwake_pump.spice"
+.include "iwake_wells.spice"
+.include "iwake_clamp.spice"
+.include "iwake_discharge.spice"
+.include "iwake_ready.spice"
+
+.subckt iwake VIN VSS CLK EN VOUT READY
+
+* clock
+xclkbuf VIN VSS CLK EN PH1 PH2 iwake_clkbuf
+
+* pump core
+xpump VIN VSS PH1 PH2 VOUT V1 V2 VAUX A1 B1 A2 B2 A3 B3 AX BX iwake_pump
+
+* pump wells, NMOS islands on the stage output and PMOS wells on its input
+xwells1 VSS VIN V1 A1 B1 V1 VIN iwake_wells
+xwells2 VSS V1 V2 A2 B2 V2 V1 iwake_wells
+xwells3 VSS V2 VOUT A3 B3 VAUX V2 iwake_wells
+xwellsx VSS V2 VAUX AX BX VAUX V2 iwake_wells
+
+* output
+xclamp VOUT VSS iwake_clamp
+xdischarge VIN VSS EN VOUT iwake_discharge
+xready VOUT VSS READY iwake_ready
+
+.ends iwake
