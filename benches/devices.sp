@@ -18,6 +18,16 @@ xps dps gps 0 bps sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58
 vdpz dpz 0 {-step}
 xpz dpz gps 0 0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* switch as the cross-coupled pair drives it, full swing on the gate
+vdnf dnf 0 {(vdd - step) / 2}
+vgnf gnf 0 {vdd}
+vbnf bnf 0 {(vdd + step) / 2}
+xnf dnf gnf 0 bnf sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vdpf dpf 0 {(step - vdd) / 2}
+vgpf gpf 0 {-vdd}
+vbpf bpf 0 {-(vdd + step) / 2}
+xpf dpf gpf 0 bpf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * buffer device at VGS = VIN, with and without one VIN of body bias
 vdnb dnb 0 {vdd}
 vgnb gnb 0 {vdd}
@@ -43,6 +53,8 @@ let n_switch_fbb_na = -i(vdns)*scale
 let n_switch_na = -i(vdnz)*scale
 let p_switch_fbb_na = i(vdps)*scale
 let p_switch_na = i(vdpz)*scale
+let n_pair_na = -i(vdnf)*scale
+let p_pair_na = i(vdpf)*scale
 let n_buffer_fbb_na = -i(vdnb)*scale
 let n_buffer_na = -i(vdn0)*scale
 let p_buffer_fbb_na = i(vdpb)*scale
@@ -50,6 +62,7 @@ let p_buffer_na = i(vdp0)*scale
 let n_off_na = -i(vdno)*scale
 let p_off_na = i(vdpo)*scale
 print n_switch_na n_switch_fbb_na p_switch_na p_switch_fbb_na
+print n_pair_na p_pair_na
 print n_buffer_na n_buffer_fbb_na p_buffer_na p_buffer_fbb_na
 print n_off_na p_off_na
 .endc

@@ -68,16 +68,16 @@ def figures(table):
     found = {}
     found["vout_v"] = mean_over(time, vout, settled - WINDOW, settled)
     found["settle_mv"] = 1e3 * abs(found["vout_v"] - mean_over(time, vout, settled - 2 * WINDOW, settled - WINDOW))
-    found["vout_peak_v"] = extremes(time, vout, 0, settled)[1]
+    found["vout_peak_v"] = extremes(time, vout, time[0], settled)[1]
     low, high = extremes(time, vout, settled - RIPPLE_WINDOW, settled)
     found["ripple_mv"] = 1e3 * (high - low)
     found["iin_ua"] = 1e6 * mean_over(time, -column(table, "i(vsupply)"), settled - WINDOW, settled)
     found["ready_v"] = mean_over(time, ready, settled - WINDOW, settled)
     rise = ready_rise(time, vout, ready, start)
     found["ready_us"] = (rise - start) * 1e6 if rise is not None and rise < settled else float("nan")
-    found["ready_early_v"] = early_ready(time, vout, ready, 0.0)
+    found["ready_early_v"] = early_ready(time, vout, ready, time[0])
     found["ph_edge_ns"] = phase_edge(table, settled) * 1e9
-    found["vaux_fwd_v"] = forward_bias(table, 0.0, settled)
+    found["vaux_fwd_v"] = forward_bias(table, time[0], settled)
     if falling:
         if len(rising) < 2:
             raise MeasureError("EN falls but never rises again")
