@@ -37,7 +37,7 @@ devices: $(SETUP)
 
 # pump sizing sweep at ss_cold, outside CI
 sweep: $(SETUP)
-	$(PYTHON) benches/sweep/pump_sweep.py
+	$(PYTHON) benches/sweep/sweep.py
 
 clean:
 	rm -rf build

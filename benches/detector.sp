@@ -1,0 +1,80 @@
+* IWAKE READY detector bench
+
+.include "spice/iwake_ready.spice"
+
+.param slow=1
+.param tfast=10u
+.param tquick=100u
+.param tslow={2*slow}
+.param tclimb=1m
+.param tsettle=20m
+.param tmeasure=1m
+.param tripple=150u
+.param tdwell=150u
+.param tsettle_low=800u
+.param ripple=65m
+.param run=1
+
+* segment start times
+.param t1=0
+.param t2={t1+5*tfast}
+.param t3={t2+tquick+tslow+tclimb}
+.param t4={t3+tclimb}
+.param t5={t4+tsettle}
+.param t6={t5+tmeasure}
+.param t7={t6+tquick+tslow*0.45/0.4+tquick}
+.param tend={t7}
+
+* rippled run timing
+.param ripple_top={tripple}
+.param ripple_down={ripple_top+tdwell}
+.param ripple_bottom={ripple_down+tripple}
+.param ripple_end={ripple_bottom+tsettle_low}
+
+* Each run delays the other run's sources beyond its own end, so that one
+* netlist serves both transients.
+.param delay_triangle={(run-1)*10}
+.param delay_ripple={(2-run)*100}
+
+* drive VOUT through 1 kohm
+vdrive drive_ramp 0 pwl(0 0 {tfast} 0.35 {2*tfast} 0.35 {2*tfast+0.5u} 0.5 {3*tfast} 0.5 {4*tfast} 0 {t2} 0
++ {t2+tquick} 0.4 {t2+tquick+tslow} 0.8 {t3} 1.95 {t4} 1.0 {t6} 1.0
++ {t6+tquick} 0.8 {t6+tquick+tslow*0.45/0.4} 0.35 {t7-1u} 0) td={delay_triangle}
+vbase drive_base drive_ramp {0.27*(run-1)}
+vrippled drive_rippled drive_base pwl(0 0 {ripple_top} 0.6 {ripple_down} 0.6 {ripple_bottom} 0 {ripple_end} 0) td={delay_ripple}
+vripple drive drive_rippled sin(0 {ripple/2} 2meg {delay_ripple})
+rdrive drive VOUT 1k
+
+* mark the segments for the post script
+vsegment segment 0 pwl(0 1 {t2-1n} 1 {t2} 2 {t3-1n} 2 {t3} 3 {t4-1n} 3 {t4} 4 {t5-1n} 4 {t5} 5 {t6-1n} 5 {t6} 6)
+rsegment segment 0 1meg
+
+* detector with its supply sensed
+vsupply VOUT supply 0
+xdetector supply 0 READY iwake_ready
+
+* load READY with an inverter at VOUT swing
+xload_up load READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_down load READY 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cload load 0 2f
+
+* Gear integration keeps the READY edge free of the trapezoidal ringing
+* that counted as extra edges on the rippled run.
+.option method=gear
+.save v(VOUT) v(READY) v(segment) i(vsupply)
+.tran 20n {tend} 0 {tslow/2000}
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata detector.txt v(VOUT) v(READY) v(segment) i(vsupply)
+
+* rerun the rippled ramp with steps short enough for the ripple
+* The stop time covers ripple_end, since the control section cannot read it.
+alterparam run=2
+reset
+tran 20n 1.26m 0 62.5n
+wrdata ripple.txt v(VOUT) v(READY)
+.endc
+.end

@@ -1,0 +1,66 @@
+* IWAKE charge pump
+.subckt iwake_pump VIN VSS PH1 PH2 VOUT V1 V2 VAUX A1 B1 A2 B2 A3 B3 AX BX
+
+* stage 1 flying capacitors
+xca1 A1 PH1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=12 $ twelve 1 pF units
+xcb1 B1 PH2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=12 $ twelve 1 pF units
+
+* stage 1 switches
+xmna1 A1 B1 VIN V1 sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3 $ ss_cold current peaks near this width at 12 pF
+xmnb1 B1 A1 VIN V1 sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3 $ ss_cold current peaks near this width at 12 pF
+xmpa1 A1 B1 V1 VIN sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=92.8 as=92.8 pd=338.6 ps=358.6 $ twice the NMOS, which lifts the gain at 0.6 V
+xmpb1 B1 A1 V1 VIN sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=92.8 as=92.8 pd=338.6 ps=358.6 $ twice the NMOS, which lifts the gain at 0.6 V
+
+* stage 2 flying capacitors
+xca2 A2 PH1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=12 $ twelve 1 pF units
+xcb2 B2 PH2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=12 $ twelve 1 pF units
+
+* stage 2 switches
+xmna2 A2 B2 V1 V2 sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3 $ ss_cold current peaks near this width at 12 pF
+xmnb2 B2 A2 V1 V2 sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3 $ ss_cold current peaks near this width at 12 pF
+xmpa2 A2 B2 V2 V1 sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=92.8 as=92.8 pd=338.6 ps=358.6 $ twice the NMOS, which lifts the gain at 0.6 V
+xmpb2 B2 A2 V2 V1 sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=92.8 as=92.8 pd=338.6 ps=358.6 $ twice the NMOS, which lifts the gain at 0.6 V
+
+* stage 3 flying capacitors
+xca3 A3 PH1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=12 $ twelve 1 pF units
+xcb3 B3 PH2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=12 $ twelve 1 pF units
+
+* stage 3 switches
+* The NMOS wells take VAUX in place of VOUT, so that the load current never
+* reaches the body of the last pair.
+xmna3 A3 B3 V2 VAUX sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3 $ ss_cold current peaks near this width at 12 pF
+xmnb3 B3 A3 V2 VAUX sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3 $ ss_cold current peaks near this width at 12 pF
+xmpa3 A3 B3 VOUT V2 sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=92.8 as=92.8 pd=338.6 ps=358.6 $ twice the NMOS, which lifts the gain at 0.6 V
+xmpb3 B3 A3 VOUT V2 sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=92.8 as=92.8 pd=338.6 ps=358.6 $ twice the NMOS, which lifts the gain at 0.6 V
+
+* auxiliary stage capacitors
+* This stage copies stage 3 from V2 and drives nothing but the stage 3 p-well.
+xcax AX PH1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1 $ one unit, since a well is its only load
+xcbx BX PH2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1 $ one unit, since a well is its only load
+
+* auxiliary stage switches
+xmnax AX BX V2 VAUX sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16 $ a tenth of a main switch
+xmnbx BX AX V2 VAUX sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16 $ a tenth of a main switch
+xmpax AX BX VAUX V2 sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32 $ a tenth of a main switch
+xmpbx BX AX VAUX V2 sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32 $ a tenth of a main switch
+
+* wire load estimate
+cwa1 A1 VSS 60f
+cwb1 B1 VSS 60f
+cwa2 A2 VSS 60f
+cwb2 B2 VSS 60f
+cwa3 A3 VSS 60f
+cwb3 B3 VSS 60f
+cwax AX VSS 10f
+cwbx BX VSS 10f
+cwv1 V1 VSS 40f
+cwv2 V2 VSS 40f
+cwvaux VAUX VSS 20f
+cwvout VOUT VSS 40f
+cwvin VIN VSS 40f
+
+* MIM bottom plates to substrate
+cbph1 PH1 VSS 285f $ 0.75% of 38 pF on each phase
+cbph2 PH2 VSS 285f $ 0.75% of 38 pF on each phase
+
+.ends iwake_pump

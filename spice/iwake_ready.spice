@@ -1,0 +1,114 @@
+* IWAKE READY detector
+
+.subckt iwake_ready VOUT VSS READY
+
+* divide VOUT in four
+xdivider1_1 VOUT VOUT divider1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ equal elements set the tap ratios
+xdivider1_2 divider1_1 VOUT divider1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider1_3 divider1_2 VOUT divider1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider1_4 divider1_3 VOUT TAP3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider2_1 TAP3 TAP3 divider2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider2_2 divider2_1 TAP3 divider2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider2_3 divider2_2 TAP3 divider2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider2_4 divider2_3 TAP3 TAP2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider3_1 TAP2 TAP2 divider3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider3_2 divider3_1 TAP2 divider3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider3_3 divider3_2 TAP2 divider3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider3_4 divider3_3 TAP2 TAP1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider4_1 TAP1 TAP1 divider4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider4_2 divider4_1 TAP1 divider4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider4_3 divider4_2 TAP1 divider4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xdivider4_4 divider4_3 TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* match the division on fast edges
+xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ equal plates match the division of the stack
+xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdivider_cap4 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* mirror reference current
+xreference1 reference_1 MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ long stack keeps the leakage floor at ff_hot low
+xreference2 reference_2 MIRROR reference_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference3 reference_3 MIRROR reference_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference4 reference_4 MIRROR reference_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference5 reference_5 MIRROR reference_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference6 reference_6 MIRROR reference_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference7 reference_7 MIRROR reference_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference8 reference_8 MIRROR reference_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference9 reference_9 MIRROR reference_8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference10 reference_10 MIRROR reference_9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference11 reference_11 MIRROR reference_10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference12 reference_12 MIRROR reference_11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference13 reference_13 MIRROR reference_12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference14 reference_14 MIRROR reference_13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference15 reference_15 MIRROR reference_14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference16 MIRROR MIRROR reference_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+
+* copy into sense node
+xcopy1 copy_1 MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ equal to the reference stack
+xcopy2 copy_2 MIRROR copy_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy3 copy_3 MIRROR copy_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy4 copy_4 MIRROR copy_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy5 copy_5 MIRROR copy_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy6 copy_6 MIRROR copy_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy7 copy_7 MIRROR copy_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy8 copy_8 MIRROR copy_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy9 copy_9 MIRROR copy_8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy10 copy_10 MIRROR copy_9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy11 copy_11 MIRROR copy_10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy12 copy_12 MIRROR copy_11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy13 copy_13 MIRROR copy_12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy14 copy_14 MIRROR copy_13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy15 copy_15 MIRROR copy_14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy16 SENSE MIRROR copy_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+
+* sink reference from upper tap
+xupper1 MIRROR TAP2 upper_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ stacked for matching at a small current
+xupper2 upper_1 TAP2 upper_2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xupper3 upper_2 TAP2 upper_3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xupper4 upper_3 TAP2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* sink sense from lower tap
+xcascode SENSE TAP3 LOWER VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ keeps the wide sinks off the sense node
+xlower_a1 LOWER TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.35 nf=6 ad=13.05 as=13.05 pd=48.48 ps=48.48 $ ratio to upper sets the falling threshold
+xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=72.64 ps=72.64 $ with lower_a sets the rising threshold
+xlower_switch LOWER_SWITCH HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ opens once READY is high
+
+* invert sense into hold
+xhold_up HOLD SENSE HOLD_FEED VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ minimum, since it leaks while READY is high
+xhold_feed1 hold_feed_1 READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ stacked, opens the pull-up only while READY is low
+xhold_feed2 HOLD_FEED READY hold_feed_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xhold_weak1 hold_weak_1 SENSE VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ raises HOLD again after READY has risen
+xhold_weak2 hold_weak_2 SENSE hold_weak_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xhold_weak3 hold_weak_3 SENSE hold_weak_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xhold_weak4 HOLD SENSE hold_weak_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xhold_down1 HOLD SENSE hold_down_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ stacked so that HOLD starts high
+xhold_down2 hold_down_1 SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+
+* lift hold with VOUT
+xhold_cap VOUT HOLD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ HOLD follows a fast start that its pull-up cannot
+
+* drive READY
+xready_up1 ready_up_1 HOLD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ minimum and stacked against leakage at low VOUT
+xready_up2 ready_up_2 HOLD ready_up_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_up3 ready_up_3 HOLD ready_up_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_up4 ready_up_4 HOLD ready_up_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_up5 ready_up_5 HOLD ready_up_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_up6 ready_up_6 HOLD ready_up_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_up7 ready_up_7 HOLD ready_up_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_up8 READY HOLD ready_up_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xready_down READY HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64 $ wide so that READY stays low at low VOUT
+
+* wire load estimate
+* Taps and HOLD include about 1% of the MIM plates above them, to substrate.
+cwire_tap1 TAP1 VSS 2f
+cwire_tap2 TAP2 VSS 2f
+cwire_tap3 TAP3 VSS 2f
+cwire_mirror MIRROR VSS 2f
+cwire_sense SENSE VSS 2f
+cwire_lower LOWER VSS 1f
+cwire_hold HOLD VSS 4f
+cwire_ready READY VSS 2f
+cwire_vout VOUT VSS 2f
+
+.ends
