@@ -25,11 +25,12 @@ xdut vin 0 clk en ph1 ph2 iwake_clkbuf
 * pump load, with sense sources on the phases
 vsense1 ph1 load1 0
 vsense2 ph2 load2 0
-xpump vinpump 0 load1 load2 vout v1 v2 vaux a1 b1 a2 b2 a3 b3 ax bx iwake_pump
-xwells1 0 vinpump v1 a1 b1 v1 vinpump iwake_wells
-xwells2 0 v1 v2 a2 b2 v2 v1 iwake_wells
-xwells3 0 v2 vout a3 b3 vaux v2 iwake_wells
-xwellsx 0 v2 vaux ax bx vaux v2 iwake_wells
+xpump vinpump 0 load1 load2 vout v1 v2 vaux a1 b1 a2 b2 a3 b3 ax bx pw1 pw2 pw3 pwx iwake_pump
+xwells1 0 vinpump v1 a1 b1 pw1 vinpump vinpump v1 iwake_wells
+xwells2 0 v1 v2 a2 b2 pw2 v1 v1 v2 iwake_wells
+xwells3 0 v2 vout a3 b3 pw3 v2 v2 vaux iwake_wells
+xwellsx 0 v2 vaux ax bx pwx v2 v2 vaux iwake_wells island_area=150 island_perimeter=49 nplus_area=4.64 nplus_low_area=9.28
++ pplus_area=9.28 pplus_high_area=18.56 nwell_area=149 nwell_perimeter=49
 
 * second buffer parked with EN low and CLK running, on a stand-in load
 vsupplyoff sourceoff 0 {vdd}

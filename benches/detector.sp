@@ -7,6 +7,8 @@
 .param tquick=100u
 .param tslow={2*slow}
 .param tclimb=1m
+* The hold at 1.0 V settles for 20 ms, since the taps take milliseconds to
+* reach their share of VOUT at ss_cold.
 .param tsettle=20m
 .param tmeasure=1m
 .param tripple=150u

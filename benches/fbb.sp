@@ -25,21 +25,24 @@ vhold_ref out_ref 0 {vout}
 
 * forward body bias pump
 xclkbuf vin 0 clk en ph1 ph2 iwake_clkbuf
-xpump vin 0 ph1 ph2 out v1 v2 vaux a1 b1 a2 b2 a3 b3 ax bx iwake_pump
-xwells1 0 vin v1 a1 b1 v1 vin iwake_wells
-xwells2 0 v1 v2 a2 b2 v2 v1 iwake_wells
-xwells3 0 v2 out a3 b3 vaux v2 iwake_wells
-xwellsx 0 v2 vaux ax bx vaux v2 iwake_wells island_area=150 island_perimeter=49 nplus_area=4.64 nplus_low_area=9.28 pplus_area=9.28 pplus_high_area=18.56 nwell_area=149 nwell_perimeter=49
+xpump vin 0 ph1 ph2 out v1 v2 vaux a1 b1 a2 b2 a3 b3 ax bx pw1 pw2 pw3 pwx iwake_pump
+xwells1 0 vin v1 a1 b1 pw1 vin vin v1 iwake_wells
+xwells2 0 v1 v2 a2 b2 pw2 v1 v1 v2 iwake_wells
+xwells3 0 v2 out a3 b3 pw3 v2 v2 vaux iwake_wells
+xwellsx 0 v2 vaux ax bx pwx v2 v2 vaux iwake_wells island_area=150 island_perimeter=49 nplus_area=4.64 nplus_low_area=9.28 pplus_area=9.28 pplus_high_area=18.56 nwell_area=149 nwell_perimeter=49
 
 * body-tied reference pump
+* The reference has no island selector or peak follower, so its wells take zero
+* areas for them.
 xclkbuf_ref vin_ref 0 clk_ref en_ref ph1_ref ph2_ref iwake_clkbuf
 xref vin_ref 0 ph1_ref ph2_ref out_ref v1_ref v2_ref a1_ref b1_ref a2_ref b2_ref a3_ref b3_ref iwake_pump_ref
-xwells1_ref 0 vin_ref v1_ref a1_ref b1_ref vin_ref v1_ref iwake_wells
-xwells2_ref 0 v1_ref v2_ref a2_ref b2_ref v1_ref v2_ref iwake_wells
-xwells3_ref 0 v2_ref out_ref a3_ref b3_ref v2_ref out_ref iwake_wells
+xwells1_ref 0 vin_ref v1_ref a1_ref b1_ref vin_ref v1_ref vin_ref vin_ref iwake_wells selector_low_area=0 selector_high_area=0 follower_area=0
+xwells2_ref 0 v1_ref v2_ref a2_ref b2_ref v1_ref v2_ref v1_ref v1_ref iwake_wells selector_low_area=0 selector_high_area=0 follower_area=0
+xwells3_ref 0 v2_ref out_ref a3_ref b3_ref v2_ref out_ref v2_ref v2_ref iwake_wells selector_low_area=0 selector_high_area=0 follower_area=0
 
 * start the pumped nodes near their final levels
 .ic v(v1)={vdd+(vout-vdd)/3} v(v2)={vdd+2*(vout-vdd)/3} v(vaux)={vout}
+.ic v(pw1)={vdd+(vout-vdd)/3} v(pw2)={vdd+2*(vout-vdd)/3} v(pw3)={vout} v(pwx)={vout}
 .ic v(v1_ref)={vdd+(vout-vdd)/3} v(v2_ref)={vdd+2*(vout-vdd)/3}
 
 .control

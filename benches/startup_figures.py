@@ -37,9 +37,9 @@ def early_ready(time, vout, ready, start):
 
 
 def forward_bias(table, start, stop):
-    """Largest forward bias of the stage-3 n+ nodes against their well on VAUX."""
+    """Largest forward bias of the stage-3 n+ nodes against their island, which follows VAUX."""
     time = table["time"]
-    well = column(table, "v(xdut.vaux)")
+    well = column(table, "v(xdut.pw3)")
     nodes = np.minimum.reduce([column(table, name) for name in ("v(xdut.a3)", "v(xdut.b3)", "v(xdut.v2)")])
     return extremes(time, well - nodes, start, stop)[1]
 

@@ -64,3 +64,83 @@ Kit models
 The kit's pw2dn diode gave zero current, with spikes of about 100 uA, in a ramp
 test of its model in ngspice. It is not used. The p-well to deep n-well junctions
 are carried as capacitance or, where both sides are tied, left out.
+
+Clock buffer, second pass
+-------------------------
+
+An n-well pull-down of 1 Mohm left the n-well at 84 mV at ss_cold and slowed the PH2
+rise to 90 ns, because the clock pumps about 0.1 uA into the well. The pull-down is
+100 kohm, with a 300 um off PMOS from VIN that lifts the well only at the fast
+corner.
+
+A kick interlock, with the pass PMOS gated by PH2 and the splitter pull-up blocked by
+PH1, locked both phases high at tt and ss_cold, each blocking the other's pull-up.
+It was not kept.
+
+The p-well settling measure found nothing at ff_hot, because the resistor-fed well
+settles at 0.34 V, below 90% of VIN. The bench now measures 90% of the well's own
+settled level.
+
+Pump
+----
+
+Sweep runs of 60 us from a linear initial state still moved by 30% between 50 and
+100 us while V2 redistributed. Every sweep point now runs 200 us and prints the
+drift between two windows of ten periods.
+
+With VOUT held at 0.6 V, V1 rose to 0.63 V and V2 fell to 0.31 V (12 pF, 160 um
+NMOS and PMOS), and the gain of forward body bias dropped below 1. An NMOS well tied
+to its own stage's output is positive feedback on that output. Doubling the PMOS
+width restored a gain of 1.44 to 1.58.
+
+PH2 lagged PH1 by 70 to 80 ns at ss_cold in the first clock buffer, so both plates
+of a stage were high together and the pump's current halved (0.186 against
+0.47 uA). The delay-matched PH1 path brought the skew under 30 ns.
+
+An ideal 1 uA sink pulled VOUT to -0.41 V when the pump could not keep up, and drove
+every node negative. Every bench sinks its load through a transistor mirror.
+
+Ngspice stopped with "timestep too small" once deep n-well islands went below the
+substrate during start-up. The cause is the ps2dn diode in forward bias. Removing
+the islands' ps2dn diodes let the same run finish in 7 s, so the start-up fix
+below also keeps the islands above the substrate.
+
+READY detector
+--------------
+
+A PMOS mirror of short stacks leaked about 2 nA at ff_hot, more than its reference,
+so READY rose at 0.38 V. The mirror became two long stacks of minimum PMOS and the
+reference was raised.
+
+The divider taps lagged a fast VOUT rise and READY went to 0.5 V during the 0.35 to
+0.5 V step at ff_hot. Equal MIMs across the divider elements now keep the division
+on fast edges.
+
+The hold stage's pull-up was too weak below 0.35 V at ss_cold, so READY reached
+0.16 V during a start. A MIM from VOUT to the hold node, a READY-gated pull-up, an
+eight-device output pull-up stack and a 32 um pull-down brought it to 0.046 V.
+
+A MIM from VOUT to the mirror gate, added against fast steps, rectified the 2 MHz
+ripple and held READY high at 0.35 V. It was removed.
+
+A reference gated by the upper tap against a sink on the middle tap reversed at high
+VOUT, where the reference reached strong inversion, so READY never rose at ff_hot.
+The reference stays on the middle tap and the sink on the lower one.
+
+About 200 mV of hysteresis at tt put the falling threshold of a third of the
+mismatch samples below 0.35 V, where READY never fell. The hysteresis was cut to
+about 140 mV.
+
+A ripple written as a repeated PWL, and then as a PULSE, got no timestep breakpoints
+under the slow ramp's large maximum step, so the rippled ramp was never simulated.
+The rippled ramp is now a second transient with a 62.5 ns maximum step.
+
+Trapezoidal integration rang on READY's edge at 125 ns steps and counted as extra
+edges. The detector deck uses Gear integration.
+
+A sine source holds its offset before its delay, which shifted the first run by
+32.5 mV and raised the standing current at tt from 150 to 212 nA. The sine has no
+offset.
+
+The supply current at 1.0 V read 77 nA at ss_cold after 200 us of hold, since the
+taps take milliseconds to settle there. After 20 ms it reads 22 nA.

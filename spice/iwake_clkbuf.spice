@@ -3,8 +3,9 @@
 
 * n-well bias
 * The n-well is pulled to VSS through 100 kohm and lifted by an off PMOS from VIN.
-* The leaker passes about 1 pA/um at ss_cold and 100 nA/um at ff_hot, so the
-* PMOS keep their forward bias where speed is short and lose it where they leak.
+* The leaker passes about 4 pA/um at ss_cold and 100 nA/um at ff_hot, so the
+* PMOS keep their forward bias at ss_cold and lose most of it at ff_hot, where
+* they would leak.
 xmpnwell ENB EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns the n-well to VIN after EN falls, speed not needed
 xmnnwell NWPULL EN VSS PWELL sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9 $ in the switched p-well, so it still pulls hard at ss_cold
 xrnwell ENB NWPULL VSS sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm, n-well within 1 mV of VSS at ss_cold
@@ -23,8 +24,8 @@ xmnpass CLK VIN DELAYED PWELL sky130_fd_pr__nfet_01v8_lvt w=1500 l=0.35 nf=60 ad
 xmppass CLK VSS DELAYED ENB sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=24 ad=87 as=94.25 pd=607 ps=657.5 $ matches the splitter delay
 
 * phase 1 driver
-xmpphase1 PH1 DELAYED VIN ENB sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=65.25 pd=404.6 ps=455.2 $ 62 ns rise into the pump at ss_cold
-xmnphase1 PH1 DELAYED VGND PWELL sky130_fd_pr__nfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=224.7 pd=1517 ps=1568 $ weak device, 92 ns fall at ss_cold, wider costs tt VIN current
+xmpphase1 PH1 DELAYED VIN ENB sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=65.25 pd=404.6 ps=455.2 $ 60 ns rise into the pump at ss_cold
+xmnphase1 PH1 DELAYED VGND PWELL sky130_fd_pr__nfet_01v8_lvt w=1500 l=0.35 nf=60 ad=217.5 as=224.7 pd=1517 ps=1568 $ weak device, 90 ns fall at ss_cold, wider costs VIN current at tt
 
 * phase splitter
 xmpsplit SPLIT CLK VIN ENB sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=24 ad=87 as=94.25 pd=607 ps=657.5 $ 34 ns rise into the phase 2 gates at ss_cold

@@ -21,9 +21,9 @@ xdivider4_3 divider4_2 TAP1 divider4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
 xdivider4_4 divider4_3 TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * match the division on fast edges
-xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ equal plates match the division of the stack
-xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ plates sized for the gate loads on the taps, so that a fast edge divides as the stack does at DC
+xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xdivider_cap4 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * mirror reference current
@@ -66,13 +66,19 @@ xcopy16 SENSE MIRROR copy_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0
 xupper1 MIRROR TAP2 upper_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ stacked for matching at a small current
 xupper2 upper_1 TAP2 upper_2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xupper3 upper_2 TAP2 upper_3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xupper4 upper_3 TAP2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xupper4 upper_3 TAP2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * sink sense from lower tap
 xcascode SENSE TAP3 LOWER VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ keeps the wide sinks off the sense node
-xlower_a1 LOWER TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.35 nf=6 ad=13.05 as=13.05 pd=48.48 ps=48.48 $ ratio to upper sets the falling threshold
-xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=72.64 ps=72.64 $ with lower_a sets the rising threshold
-xlower_switch LOWER_SWITCH HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ opens once READY is high
+xlower_a1 LOWER TAP1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=62 l=0.35 nf=6 ad=17.98 as=17.98 pd=65.48 ps=65.48 $ ratio to upper sets the falling threshold
+xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=51 l=0.35 nf=8 ad=14.79 as=14.79 pd=55.64 ps=55.64 $ with lower_a sets the rising threshold
+xlower_switch LOWER_SWITCH HOLD TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ opens once READY is high
+
+* limit the pair once READY is high
+* The sinks share TAIL, so the limit scales both currents alike and their
+* ratio holds while the reference stays above the mirror's leakage floor.
+xtail_limit TAIL TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=6 ad=13.92 as=13.92 pd=51.48 ps=51.48 $ sets the supply current at 1.0 V
+xtail_bypass TAIL HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ shorts the limit while READY is low
 
 * invert sense into hold
 xhold_up HOLD SENSE HOLD_FEED VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ minimum, since it leaks while READY is high
@@ -99,14 +105,18 @@ xready_up7 ready_up_7 HOLD ready_up_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 xready_up8 READY HOLD ready_up_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
 xready_down READY HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64 $ wide so that READY stays low at low VOUT
 
+* hold READY down at low VOUT
+xready_cap READY VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps READY low while nothing conducts on a fast start
+
 * wire load estimate
 * Taps and HOLD include about 1% of the MIM plates above them, to substrate.
-cwire_tap1 TAP1 VSS 2f
-cwire_tap2 TAP2 VSS 2f
-cwire_tap3 TAP3 VSS 2f
+cwire_tap1 TAP1 VSS 3f
+cwire_tap2 TAP2 VSS 3f
+cwire_tap3 TAP3 VSS 4f
 cwire_mirror MIRROR VSS 2f
 cwire_sense SENSE VSS 2f
 cwire_lower LOWER VSS 1f
+cwire_tail TAIL VSS 1f
 cwire_hold HOLD VSS 4f
 cwire_ready READY VSS 2f
 cwire_vout VOUT VSS 2f

@@ -1,4 +1,5 @@
-"""The reference pump must match IWAKE's pump in every device but the bodies."""
+"""The reference pump must match IWAKE's pump in every device but the bodies, the
+auxiliary stage and the devices that bias the islands."""
 
 import re
 from pathlib import Path
@@ -10,6 +11,7 @@ PUMP = ROOT / "spice" / "iwake_pump.spice"
 REFERENCE = ROOT / "spice" / "iwake_pump_ref.spice"
 SIZE_KEYS = ("w", "l", "nf", "ad", "as", "pd", "ps", "m")
 AUXILIARY_NODES = {"AX", "BX", "VAUX"}
+ISLAND_NODES = {"PW1", "PW2", "PW3", "PWX"}
 MIM_FF_PER_UM2 = 2.0
 
 
@@ -68,6 +70,16 @@ def is_auxiliary(element):
     return bool(AUXILIARY_NODES & set(nodes))
 
 
+def is_selector(element):
+    """A selector, a peak follower or an island wire load touches an island other than by a body."""
+    nodes = element["nodes"][:3] if is_mos(element) else element["nodes"]
+    return bool(ISLAND_NODES & set(nodes))
+
+
+def is_pump_only(element):
+    return is_auxiliary(element) or is_selector(element)
+
+
 def mim_per_phase(devices):
     totals = {}
     for device in devices.values():
@@ -80,14 +92,14 @@ def mim_per_phase(devices):
 
 
 def compare(pump_path, reference_path):
-    """List every difference other than the bodies and the auxiliary stage."""
+    """List every difference other than the bodies, the auxiliary stage and the selectors."""
     differences = []
     pump_ports, pump = elements(pump_path)
     reference_ports, reference = elements(reference_path)
-    if [port for port in pump_ports if port not in AUXILIARY_NODES] != reference_ports:
+    if [port for port in pump_ports if port not in AUXILIARY_NODES | ISLAND_NODES] != reference_ports:
         differences.append(f"ports differ: {pump_ports} against {reference_ports}")
 
-    main = {name: device for name, device in pump.items() if not is_auxiliary(device)}
+    main = {name: device for name, device in pump.items() if not is_pump_only(device)}
     for name in sorted(set(main) | set(reference)):
         if name not in main or name not in reference:
             differences.append(f"{name} is in one netlist only")
@@ -124,7 +136,7 @@ def expected_bodies():
     pump, reference = {}, {}
     for stage in "123":
         for side in "ab":
-            pump[f"xmn{side}{stage}"] = "VAUX" if stage == "3" else upper[stage]
+            pump[f"xmn{side}{stage}"] = f"PW{stage}"
             pump[f"xmp{side}{stage}"] = lower[stage]
             reference[f"xmn{side}{stage}"] = lower[stage]
             reference[f"xmp{side}{stage}"] = upper[stage]
@@ -151,7 +163,26 @@ def test_reference_matches_pump():
     auxiliary = [name for name, device in pump.items() if is_auxiliary(device)]
     assert {"xcax", "xcbx", "xmnax", "xmnbx", "xmpax", "xmpbx"} <= set(auxiliary)
     assert not any(is_auxiliary(device) for device in reference.values())
-    print(f"  {len(reference)} shared elements match, {len(auxiliary)} auxiliary elements in the pump only")
+    print(f"  {len(auxiliary)} auxiliary elements in the pump only")
+
+    print("checking the island selectors")
+    for island, (lower_node, upper_node) in (("PW1", ("VIN", "V1")), ("PW2", ("V1", "V2")),
+                                             ("PW3", ("V2", "VAUX")), ("PWX", ("V2", "VAUX"))):
+        pairs = sorted((device["nodes"][0], device["nodes"][1]) for device in pump.values()
+                       if is_mos(device) and device["nodes"][2] == island)
+        assert pairs == sorted([(lower_node, upper_node), (upper_node, lower_node)]), island
+        assert all(device["nodes"][3] == island for device in pump.values()
+                   if is_mos(device) and device["nodes"][2] == island), island
+
+    print("checking the island peak followers")
+    for island, (top, bottom) in (("PW1", ("A1", "B1")), ("PW2", ("A2", "B2")),
+                                  ("PW3", ("A3", "B3")), ("PWX", ("AX", "BX"))):
+        pairs = sorted((device["nodes"][1], device["nodes"][2]) for device in pump.values()
+                       if is_mos(device) and device["nodes"][0] == island and device["nodes"][3] == island)
+        assert pairs == sorted([(top, bottom), (bottom, top)]), island
+    assert not any(is_selector(device) for device in reference.values())
+    selectors = [name for name, device in pump.items() if is_selector(device)]
+    print(f"  {len(reference)} shared elements match, {len(selectors)} island elements in the pump only")
 
 
 def test_changed_width_is_caught(tmp_path):

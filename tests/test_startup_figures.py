@@ -42,7 +42,7 @@ def waveform(stop=40e-6, ready_at=20e-6, rise1=30e-9, fall1=50e-9, rise2=40e-9, 
         "v(xdut.ph1)": phase(time, rise1, fall1, 0.35),
         "v(xdut.ph2)": phase(time, rise2, fall2, 0.35, shift=250e-9),
         "v(xdut.v2)": 0.8 * np.ones_like(time),
-        "v(xdut.vaux)": np.interp(time, [0, 10e-6, 11e-6, stop], [0, 0, 1.0, 1.0]),
+        "v(xdut.pw3)": np.interp(time, [0, 10e-6, 11e-6, stop], [0, 0, 1.0, 1.0]),
         "v(xdut.a3)": 0.9 * np.ones_like(time),
         "v(xdut.b3)": np.interp(time, [0, 15e-6, 15.5e-6, 16e-6, stop], [0.9, 0.9, 0.45, 0.9, 0.9]),
     }
@@ -94,7 +94,7 @@ def test_restart_figures():
 def test_broken_runs_fail():
     print("a missing node, an EN that never rises and a short run fail")
     table = waveform()
-    del table["v(xdut.vaux)"]
+    del table["v(xdut.pw3)"]
     with pytest.raises(measure.MeasureError):
         startup.figures(table)
     table = waveform()

@@ -24,11 +24,11 @@ FINGER_WIDTH = 10.0
 JOBS = 2
 NOTE = (
     "Pump current into VOUT held at 0.85 V and 0.6 V at ss_cold, VIN 0.35 V, with the wells of every stage. "
-    "PH1 and PH2 come from bench sources at VIN swing with 60 ns edges through 300 ohm, standing in for the "
-    "clock buffer. Each figure is the mean over the last ten periods of a 200 us run, and drift_pct compares it "
-    "with the ten periods 10 us earlier. top_plate_share is the phase step over the A2 step across one edge, "
-    "less one. R_out and switch_share use the two held points, and a pump whose current rises with VOUT has "
-    "no positive output resistance there (inf, share 1)."
+    "Each pump has its own iwake_clkbuf, fed from a 2 MHz clock with 10 ns edges through 1 kohm, so the "
+    "phase edges follow each size's load. Each figure is the mean over the last ten periods of a 200 us run, "
+    "and drift_pct compares it with the ten periods 10 us earlier. top_plate_share is the phase step over "
+    "the A2 step across one edge, less one. R_out and switch_share use the two held points, and a pump whose "
+    "current rises with VOUT has no positive output resistance there (inf, share 1)."
 )
 
 SWITCH_LINE = re.compile(r"^(xm[np][ab][123]) (.*?) w=\S+ l=0\.35 nf=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+(.*)$")
@@ -112,8 +112,9 @@ def write_point(name, n_width, p_width, cap_units):
         text = (ROOT / "spice" / f"{cell}.spice").read_text()
         scaled = scaled_cell(text, n_width, p_width, cap_units, aux_units)
         (folder / f"{cell}.spice").write_text(scaled)
-    wells = (ROOT / "spice" / "iwake_wells.spice").read_text()
-    (folder / "iwake_wells.spice").write_text(wells)
+    for cell in ("iwake_wells", "iwake_clkbuf"):
+        text = (ROOT / "spice" / f"{cell}.spice").read_text()
+        (folder / f"{cell}.spice").write_text(text)
 
 
 def write_config():
@@ -123,7 +124,7 @@ def write_config():
         'include = "signoff/iwake.limits.toml"\n'
         'name = "pump_sweep_$point"\n\n'
         '[vars]\npoint = "p00"\n\n'
-        '[library]\ncells = ["iwake_pump", "iwake_pump_ref", "iwake_wells"]\n'
+        '[library]\ncells = ["iwake_pump", "iwake_pump_ref", "iwake_wells", "iwake_clkbuf"]\n'
         'schematic = "build/sweep/points/$point/{cell}.spice"\n\n'
         '[[bench]]\nname = "point"\ndeck = "benches/sweep/hold.sp"\n\n'
         '[spice]\ninit = ["set num_threads=1"]\n'
