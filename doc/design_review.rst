@@ -98,3 +98,41 @@ signoff/pending with their figures.
        least one between 0.35 and 0.42 V, and interpolate the current
        logarithmically in VIN.
      - model_vout (the model is not built yet, see signoff/pending)
+
+Cases found while building
+--------------------------
+
+Two cases were found by simulation after the plan's review, and one changed the
+plan's body connections. That change has not yet had a review of its own by
+readers outside the design work, which the specification asks for an
+architecture change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Start-up from every node at 0 V at ss_cold. The first falling phase kicks
+       the top plates to about -VIN, each stage's NMOS drains the node below it,
+       and V(k) ends below V(k-1). An NMOS island on V(k) is then reverse-biased
+       against its source and the stage stops, even with no load (V2 held at
+       0.07 V). The plan's review had judged this start-up sound.
+     - high
+     - Each island takes the higher of V(k-1) and V(k) through a cross-coupled
+       PMOS selector, and small PMOS peak followers from the top plates lift it
+       at start-up. In operation the island still sits on the stage's output,
+       within 10 mV of V(k) at ss_cold.
+     - vout_1ua and function at tt and ff_hot, vout_max, ready_start_fast and
+       the restart rows at every corner
+   * - The pump's current at ss_cold. The plan expected 1.3 uA at VOUT 0.85 V from
+       10 to 14 pF. The switches are current sources whose current falls steeply
+       with the top-plate swing, so widening them stops paying at a top-plate
+       share of 10 to 15%, and the current grows only about linearly with the
+       capacitance. At 12 pF the pump gives about 0.3 to 0.45 uA.
+     - high
+     - None that fits the plan's area. About 30 pF or more for each flying
+       capacitor would be needed. Three sizing attempts are recorded.
+     - vout_1ua, function and ready_time at ss_cold, listed in signoff/pending

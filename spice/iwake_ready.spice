@@ -74,7 +74,7 @@ xlower_a1 LOWER TAP1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=62 l=0.35 nf=6 ad=17
 xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=51 l=0.35 nf=8 ad=14.79 as=14.79 pd=55.64 ps=55.64 $ with lower_a sets the rising threshold
 xlower_switch LOWER_SWITCH HOLD TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ opens once READY is high
 
-* limit the pair once READY is high
+* limit pair current
 * The sinks share TAIL, so the limit scales both currents alike and their
 * ratio holds while the reference stays above the mirror's leakage floor.
 xtail_limit TAIL TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=6 ad=13.92 as=13.92 pd=51.48 ps=51.48 $ sets the supply current at 1.0 V
@@ -105,7 +105,7 @@ xready_up7 ready_up_7 HOLD ready_up_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 xready_up8 READY HOLD ready_up_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
 xready_down READY HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64 $ wide so that READY stays low at low VOUT
 
-* hold READY down at low VOUT
+* hold READY low early
 xready_cap READY VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps READY low while nothing conducts on a fast start
 
 * wire load estimate
