@@ -10,6 +10,7 @@ PERIOD = 500e-9
 WINDOW = 20 * PERIOD
 RIPPLE_WINDOW = 2 * PERIOD
 EDGE_WINDOW = 4 * PERIOD
+READ_FLOOR_V = 0.5
 
 
 def enable_edges(time, enable, supply):
@@ -23,8 +24,18 @@ def enable_edges(time, enable, supply):
 
 
 def ready_rise(time, vout, ready, after):
-    """First time after a moment at which READY exceeds half of VOUT."""
-    return first_crossing(time, ready - vout / 2, 0.0, 1, after=after)
+    """First time after a moment at which READY exceeds half of VOUT with VOUT at 0.5 V or more.
+
+    Below 0.5 V, the lowest threshold that READY may have, a READY that leaks up
+    with VOUT would read as high, so those samples are not read.
+    """
+    inside = (time > after) & (vout >= READ_FLOOR_V)
+    if not np.any(inside):
+        return None
+    margin = ready[inside] - vout[inside] / 2
+    if margin[0] > 0:
+        return float(time[inside][0])
+    return first_crossing(time[inside], margin, 0.0, 1)
 
 
 def early_ready(time, vout, ready, start):

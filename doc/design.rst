@@ -80,20 +80,56 @@ first estimate. In the cross-coupled pair the gate actually sees the whole top-p
 swing while the body sees about (VIN + step)/2, so the pair rows are the
 ones that size the switches.
 
+Pump
+----
+
+Each of the three stages is a cross-coupled voltage doubler. Stage k takes V(k-1)
+and gives V(k), with V0 = VIN and V3 = VOUT. Its flying capacitors have their bottom
+plates on PH1 and PH2 and their top plates on A(k) and B(k). MNA and MNB connect the
+top plates to V(k-1), MPA and MPB connect them to V(k), and each device of side A has
+its gate on B. Each capacitor is twelve 1 pF units (cap_mim_m3_1, 22.4 um square),
+which the layout will draw as a unit array.
+
+The NMOS pair of a stage shares one p-well in its own deep n-well island, and the
+PMOS pair shares one n-well on V(k-1). In operation the island sits on the stage's
+output, so every switch runs with forward body bias of up to one VIN. The island is
+taken from the higher of V(k-1) and V(k) through a cross-coupled PMOS selector, and
+two small PMOS peak followers from the top plates lift it during start-up. From
+every node at 0 V, V(k) first sits below V(k-1), and an island on V(k) alone would
+reverse-bias the stage's NMOS until the stage stops at ss_cold. In operation the
+island stays within 10 mV of V(k) at ss_cold.
+
+Stage 3's island takes the higher of V2 and VAUX. VAUX comes from an auxiliary stage
+of two 1 pF units and tenth-size switches that copies stage 3 from V2 and feeds
+nothing but the island selectors. V1 and V2 carry no capacitor beyond their wells,
+because stage k's PMOS feeds V(k) in the same half-period in which stage k+1's NMOS
+draws from it. Adding 2 pF to each moved the ss_cold current by 1%.
+
+iwake_wells carries, for each stage, the island's diode to the substrate (ps2dn by
+area), a vertical npn under each n+ node with its base and collector on the island,
+a vertical pnp under each p+ node to the substrate, and the n-well's junction to
+the substrate. The kit has no n-well to substrate diode, so the ps2dn diode stands
+in for it. Each bipolar is the kit device repeated by m to the drawn emitter area.
+The npn's substrate terminal is tied to the island, because each kit unit carries a
+whole deep n-well junction and m would count it once per square micron.
+
+iwake_pump_ref has the same devices and capacitors with every NMOS body on V(k-1),
+every PMOS body on V(k), no selector, no followers and no auxiliary stage.
+tests/test_pump_ref.py compares the two netlists device by device.
+
 Pump sizing sweep
 -----------------
 
 The flying capacitors and the switches were sized together at ss_cold and VIN
 0.35 V by ``make sweep`` (benches/sweep/sweep.py with the deck
-benches/sweep/hold.sp). Each point holds VOUT at 0.85 V and at 0.6 V and runs
-200 us. The pump and its well devices are the schematic, but PH1 and PH2 come from
-bench sources at VIN swing with 60 ns edges through 300 ohm, standing in for the
-clock buffer. The reference pump is run the same way for the gain at 0.6 V. Each
-current is the mean over the last ten periods. The table below is that run's
-output for the first-pass pump, before the start-up selector of the NMOS islands
-was added. C is the number of 1 pF units in each flying capacitor.
+benches/sweep/hold.sp). Each point holds VOUT at 0.85 V and at 0.6 V for 200 us.
+The pump, its well devices and its own clock buffer are the schematic, so the phase
+edges follow each size's load. The reference pump is run the same way for the gain
+at 0.6 V. Each current is the mean over the last ten periods. The table is that
+run's output for the pump with its island selectors. C is the number of 1 pF units
+in each flying capacitor.
 
-.. list-table:: Pump current at ss_cold, VIN 0.35 V, stand-in phases (schematic)
+.. list-table:: Pump current at ss_cold, VIN 0.35 V (schematic, make sweep)
    :header-rows: 1
 
    * - C units
@@ -107,306 +143,303 @@ was added. C is the number of 1 pF units in each flying capacitor.
    * - 8
      - 80
      - 160
-     - 0.316
-     - 0.242
-     - 0.189
-     - 1.28
-     - 0.10
+     - 0.288
+     - 0.328
+     - 0.196
+     - 1.67
+     - 0.11
    * - 8
      - 80
      - 320
-     - 0.225
-     - 0.249
-     - 0.137
-     - 1.82
-     - 0.14
+     - 0.182
+     - 0.220
+     - 0.133
+     - 1.66
+     - 0.15
    * - 8
      - 80
      - 480
-     - 0.158
-     - 0.183
-     - 0.096
-     - 1.90
-     - 0.18
+     - 0.116
+     - 0.148
+     - 0.089
+     - 1.68
+     - 0.19
    * - 8
      - 160
      - 160
-     - 0.347
-     - 0.232
-     - 0.209
-     - 1.11
+     - 0.312
+     - 0.350
+     - 0.205
+     - 1.71
      - 0.16
    * - 8
      - 160
      - 320
-     - 0.262
-     - 0.278
-     - 0.161
-     - 1.73
+     - 0.207
+     - 0.247
+     - 0.149
+     - 1.66
      - 0.20
    * - 8
      - 160
      - 480
-     - 0.192
-     - 0.217
-     - 0.118
-     - 1.83
+     - 0.138
+     - 0.173
+     - 0.104
+     - 1.67
      - 0.24
    * - 8
      - 240
      - 160
-     - 0.309
-     - 0.202
-     - 0.186
-     - 1.08
-     - 0.21
+     - 0.273
+     - 0.306
+     - 0.175
+     - 1.75
+     - 0.22
    * - 8
      - 240
      - 320
-     - 0.244
-     - 0.240
-     - 0.149
-     - 1.60
+     - 0.187
+     - 0.223
+     - 0.132
+     - 1.68
      - 0.25
    * - 8
      - 240
      - 480
-     - 0.183
-     - 0.204
-     - 0.114
-     - 1.80
+     - 0.127
+     - 0.160
+     - 0.095
+     - 1.68
      - 0.29
    * - 8
      - 360
      - 160
-     - 0.235
-     - 0.156
-     - 0.142
-     - 1.10
+     - 0.193
+     - 0.220
+     - 0.124
+     - 1.77
      - 0.29
    * - 8
      - 360
      - 320
-     - 0.193
-     - 0.183
-     - 0.119
-     - 1.54
+     - 0.134
+     - 0.164
+     - 0.098
+     - 1.68
      - 0.33
    * - 8
      - 360
      - 480
-     - 0.149
-     - 0.164
-     - 0.094
-     - 1.75
+     - 0.091
+     - 0.119
+     - 0.071
+     - 1.67
      - 0.37
    * - 12
      - 80
      - 160
-     - 0.447
-     - 0.310
-     - 0.266
-     - 1.17
+     - 0.372
+     - 0.417
+     - 0.253
+     - 1.64
      - 0.07
    * - 12
      - 80
      - 320
-     - 0.358
-     - 0.387
-     - 0.216
-     - 1.80
+     - 0.258
+     - 0.306
+     - 0.190
+     - 1.61
      - 0.10
    * - 12
      - 80
      - 480
-     - 0.280
-     - 0.315
-     - 0.169
-     - 1.86
-     - 0.12
+     - 0.180
+     - 0.224
+     - 0.139
+     - 1.61
+     - 0.13
    * - 12
      - 160
      - 160
-     - 0.546
-     - 0.334
-     - 0.334
-     - 1.00
+     - 0.441
+     - 0.487
+     - 0.292
+     - 1.67
      - 0.11
    * - 12
      - 160
      - 320
-     - 0.470
-     - 0.412
-     - 0.286
-     - 1.44
-     - 0.13
+     - 0.319
+     - 0.373
+     - 0.232
+     - 1.60
+     - 0.14
    * - 12
      - 160
      - 480
-     - 0.378
-     - 0.414
-     - 0.232
-     - 1.78
+     - 0.230
+     - 0.282
+     - 0.177
+     - 1.59
      - 0.16
    * - 12
      - 240
      - 160
-     - 0.522
-     - 0.320
-     - 0.333
-     - 0.96
-     - 0.14
+     - 0.422
+     - 0.465
+     - 0.275
+     - 1.69
+     - 0.15
    * - 12
      - 240
      - 320
-     - 0.485
-     - 0.372
-     - 0.295
-     - 1.26
+     - 0.312
+     - 0.364
+     - 0.226
+     - 1.61
      - 0.17
    * - 12
      - 240
      - 480
-     - 0.399
-     - 0.422
-     - 0.245
-     - 1.72
+     - 0.228
+     - 0.279
+     - 0.176
+     - 1.59
      - 0.20
    * - 12
      - 360
      - 160
-     - 0.458
-     - 0.279
-     - 0.290
-     - 0.96
-     - 0.19
+     - 0.342
+     - 0.379
+     - 0.221
+     - 1.72
+     - 0.20
    * - 12
      - 360
      - 320
-     - 0.440
-     - 0.322
-     - 0.268
-     - 1.20
+     - 0.256
+     - 0.302
+     - 0.187
+     - 1.61
      - 0.22
    * - 12
      - 360
      - 480
-     - 0.370
-     - 0.365
-     - 0.228
-     - 1.60
-     - 0.25
+     - 0.186
+     - 0.233
+     - 0.148
+     - 1.57
+     - 0.24
    * - 16
      - 80
      - 160
-     - 0.537
-     - 0.351
-     - 0.317
-     - 1.11
-     - 0.05
+     - 0.419
+     - 0.466
+     - 0.287
+     - 1.62
+     - 0.06
    * - 16
      - 80
      - 320
-     - 0.459
-     - 0.486
-     - 0.274
-     - 1.77
-     - 0.07
+     - 0.306
+     - 0.358
+     - 0.226
+     - 1.58
+     - 0.08
    * - 16
      - 80
      - 480
-     - 0.380
-     - 0.421
-     - 0.229
-     - 1.84
-     - 0.09
+     - 0.222
+     - 0.273
+     - 0.174
+     - 1.57
+     - 0.10
    * - 16
      - 160
      - 160
-     - 0.664
-     - 0.403
-     - 0.427
-     - 0.94
+     - 0.520
+     - 0.569
+     - 0.347
+     - 1.64
      - 0.08
    * - 16
      - 160
      - 320
-     - 0.641
-     - 0.494
-     - 0.389
-     - 1.27
+     - 0.392
+     - 0.453
+     - 0.289
+     - 1.57
      - 0.10
    * - 16
      - 160
      - 480
-     - 0.546
-     - 0.583
-     - 0.333
-     - 1.75
+     - 0.293
+     - 0.354
+     - 0.229
+     - 1.54
      - 0.12
    * - 16
      - 240
      - 160
-     - 0.674
-     - 0.408
-     - 0.453
-     - 0.90
+     - 0.518
+     - 0.565
+     - 0.341
+     - 1.66
      - 0.11
    * - 16
      - 240
      - 320
-     - 0.702
-     - 0.493
-     - 0.426
-     - 1.16
+     - 0.398
+     - 0.458
+     - 0.293
+     - 1.56
      - 0.13
    * - 16
      - 240
      - 480
-     - 0.609
-     - 0.587
-     - 0.373
-     - 1.57
+     - 0.299
+     - 0.363
+     - 0.237
+     - 1.53
      - 0.15
    * - 16
      - 360
      - 160
-     - 0.638
-     - 0.382
-     - 0.429
-     - 0.89
-     - 0.14
+     - 0.445
+     - 0.487
+     - 0.291
+     - 1.67
+     - 0.15
    * - 16
      - 360
      - 320
-     - 0.689
-     - 0.458
-     - 0.419
-     - 1.09
+     - 0.344
+     - 0.400
+     - 0.257
+     - 1.56
      - 0.17
    * - 16
      - 360
      - 480
-     - 0.610
-     - 0.492
-     - 0.374
-     - 1.31
-     - 0.19
+     - 0.256
+     - 0.317
+     - 0.210
+     - 1.51
+     - 0.18
 
 The switches work as current sources limited by their gate drive. A wider NMOS
 adds about 5 fF/um to the top plate, which lowers the swing, and the current falls
 steeply with the swing. At each capacitance the current therefore peaks at a
-top-plate share of about 10 to 15%, and the peak grows about linearly with the
-capacitance (0.35, 0.55 and 0.70 uA at 8, 12 and 16 pF). The chosen point is 12 pF
-with 160 um NMOS and 320 um PMOS, which gives a gain of 1.44 at 0.6 V with stand-in
-phases. Wider PMOS raise the gain because each NMOS well tied to its own stage's
-output is positive feedback on that output, and a weak PMOS let V2 collapse to
-0.31 V with VOUT held at 0.6 V.
+top-plate share of about 10 to 15%, and the peak grows less than linearly with the
+capacitance (0.31, 0.44 and 0.52 uA at 8, 12 and 16 pF). Every point has a gain of
+forward body bias between 1.51 and 1.77 at 0.6 V.
 
-The plan expected 1.3 uA at VOUT 0.85 V from 10 to 14 pF. The sweep gives 0.47 uA
-at the chosen point, and 0.34 uA with the real clock buffer. By the trend above,
-1.3 uA at ss_cold would need about 30 pF for each flying capacitor, about 180 pF of
-MIM (0.09 mm2), beyond the plan's core area of 0.06 mm2.
+The plan expected 1.3 uA at VOUT 0.85 V from 10 to 14 pF. No point of the sweep comes
+near it. By the trend above, 1.3 uA at ss_cold would need well over 30 pF for each
+flying capacitor, more than 180 pF of MIM (over 0.09 mm2), beyond the plan's core
+area of 0.06 mm2, and a clock buffer three times as strong.
 
 Clock buffer
 ------------
@@ -540,3 +573,52 @@ nothing from VIN once VOUT is down. A 10 um NMOS on EN clears the body as EN ris
 The stand-in is a 57 pF MIM precharged to the starting voltage, which stands for the
 20 pF output capacitor and the pump's stored charge. The whole macro's discharge is
 judged in the start-up bench with restart = 1 (rows disable_vout and disable_ready).
+
+Benches
+-------
+
+Every bench is a plain ngspice deck in benches/ that feeds VIN from {vdd} through
+200 ohm and drives CLK at 2 MHz with 10 ns edges through 1 kohm. The start-up and
+leakage decks write their waveforms with ``wrdata``, and a Python script beside each
+deck (benches/startup_figures.py, benches/leakage_figures.py,
+benches/detector_figures.py, on benches/measure.py) turns them into figures. The
+scripts fail on a missing or garbled waveform, and tests/ checks them on waveforms
+with known answers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit and stimulus
+     - Figures
+   * - startup
+     - Whole macro. EN rises at 5 us with a 1 us edge. VOUT is loaded by 20 pF
+       and a 4:1 transistor mirror that sinks {iload}, and READY drives an
+       inverter on VOUT. With restart = 1, EN falls after tsettle, stays low for
+       50 us and rises again.
+     - vout_v, settle_mv, vout_peak_v, ripple_mv, iin_ua, ready_v, ready_us,
+       ready_early_v, ph_edge_ns, vaux_fwd_v, and with restart vout_off_v,
+       ready_off_v, ready_early_restart_v, vaux_fwd_restart_v, ready_restart_us
+   * - fbb
+     - Clock buffer, pump and wells beside a second buffer and the reference
+       pump with its wells, each VOUT held at 0.6 V
+     - i_fbb_ua, i_ref_ua, gain
+   * - detector
+     - iwake_ready alone, VOUT ramped from 0 to 1.95 V and back through 1 kohm,
+       a fast start, a hold at 1.0 V, and a second run through the thresholds with
+       65 mV of 2 MHz ripple
+     - rise_v, fall_v, hyst_mv, iq_na, ready_low_v, ready_edges
+   * - leakage
+     - Whole macro with EN low and CLK running, from an operating point, 60 us,
+       and a lone clock buffer on its own feed
+     - iin_ua, drift_na, buffer_ua
+
+The stated precharge of the start-up bench is every node at 0 V at time 0, with VIN
+and CLK applied and EN low. The figures are taken as follows. vout_v, ready_v and
+iin_ua are means over the last 10 us before EN falls (or the end of the run).
+settle_mv is the change of mean VOUT between the last two 10 us windows.
+ripple_mv is VOUT's peak to peak over the last 1 us. ready_us runs from EN crossing
+half of VIN to READY crossing half of VOUT. ready_early_v is the highest READY
+before VOUT first reaches 0.5 V. ph_edge_ns is the slowest 10 to 90% edge of PH1 and
+PH2 over the last 2 us. vaux_fwd_v is the largest forward bias of stage 3's n+ nodes
+(A3, B3 and V2) against their island, which follows VAUX.

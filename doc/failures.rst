@@ -144,3 +144,21 @@ offset.
 
 The supply current at 1.0 V read 77 nA at ss_cold after 200 us of hold, since the
 taps take milliseconds to settle there. After 20 ms it reads 22 nA.
+
+READY detector, second pass
+---------------------------
+
+A tail limit of 68 um drew 108 nA at ff_hot, and a limit of 36 um drew 74 nA there
+but left the mismatch sample with the lowest rising threshold without a fall before
+the slow ramp ended at 0.35 V. A 48 um limit, with the sense sinks split 62 and
+51 um, keeps both, and that sample now falls at 0.363 V.
+
+Widening the cascode from 2 to 6 um raised the rising threshold at ff_hot to
+0.693 V and did not speed the fall, so it was reverted.
+
+The tail raised READY at ff_hot to 0.051 V at VOUT 0.11 V in the fast start, where
+no device conducts. An 18 fF MIM on READY brought it to 0.049 V.
+
+Equal divider MIMs divided fast edges below the DC division, because the taps carry
+gate loads, so at ss_cold the taps crept up for milliseconds after a fast rise. The
+MIMs are now sized to the division.

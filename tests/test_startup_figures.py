@@ -69,6 +69,21 @@ def test_ready_time_counts_from_enable():
     assert startup.figures(waveform(ready_at=30e-6))["ready_us"] == pytest.approx(24.5, abs=0.01)
 
 
+def test_ready_that_follows_a_low_vout_is_not_a_rise():
+    print("READY leaking up with VOUT below 0.5 V does not count as a rise")
+    table = waveform(ready_at=20e-6)
+    vout, time = table["v(vout)"], table["time"]
+    table["v(ready)"] = np.where(time > 20e-6, vout, np.where(vout < 0.4, 0.6 * vout, 0.0))
+    assert startup.figures(table)["ready_us"] == pytest.approx(14.5, abs=0.01)
+
+
+def test_ready_high_when_vout_reaches_the_floor():
+    print("READY already high when VOUT reaches 0.5 V rises there")
+    table = waveform(ready_at=6e-6)
+    reach = measure.first_crossing(table["time"], table["v(vout)"], 0.5, 1)
+    assert startup.figures(table)["ready_us"] == pytest.approx((reach - 5.5e-6) * 1e6, abs=0.01)
+
+
 def test_ready_that_never_rises_is_not_a_number():
     print("READY that never rises gives no time")
     assert np.isnan(startup.figures(waveform(ready_at=1.0))["ready_us"])
