@@ -87,8 +87,9 @@ Each of the three stages is a cross-coupled voltage doubler. Stage k takes V(k-1
 and gives V(k), with V0 = VIN and V3 = VOUT. Its flying capacitors have their bottom
 plates on PH1 and PH2 and their top plates on A(k) and B(k). MNA and MNB connect the
 top plates to V(k-1), MPA and MPB connect them to V(k), and each device of side A has
-its gate on B. Each capacitor is twelve 1 pF units (cap_mim_m3_1, 22.4 um square),
-which the layout will draw as a unit array.
+its gate on B. Each capacitor is sixteen 1 pF units (cap_mim_m3_1, 22.4 um square),
+which the layout will draw as a unit array. The NMOS and PMOS switches are both
+160 um wide.
 
 The NMOS pair of a stage shares one p-well in its own deep n-well island, and the
 PMOS pair shares one n-well on V(k-1). In operation the island sits on the stage's
@@ -437,9 +438,47 @@ capacitance (0.31, 0.44 and 0.52 uA at 8, 12 and 16 pF). Every point has a gain 
 forward body bias between 1.51 and 1.77 at 0.6 V.
 
 The plan expected 1.3 uA at VOUT 0.85 V from 10 to 14 pF. No point of the sweep comes
-near it. By the trend above, 1.3 uA at ss_cold would need well over 30 pF for each
-flying capacitor, more than 180 pF of MIM (over 0.09 mm2), beyond the plan's core
-area of 0.06 mm2, and a clock buffer three times as strong.
+near it. The sweep did show that the narrower PMOS now gives more current, since the
+island selectors removed the collapse of V2 that had called for 320 um. The pump
+was therefore resized to 16 units with 160 um NMOS and PMOS.
+
+Attempts on VOUT at ss_cold
+---------------------------
+
+The specification's VOUT of at least 0.75 V at 1 uA holds at tt and ff_hot and fails
+at ss_cold. Three sizing attempts are recorded. Each figure is from the schematic,
+with the clock buffer, pump and wells, VOUT held by a source at ss_cold and VIN
+0.35 V, or from the start-up bench at ss_cold with 1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Size
+     - Current at 0.85 V (uA)
+     - VOUT at 1 uA (V)
+   * - first pass
+     - 12 units, 160/320 um
+     - 0.34
+     - start-up failed
+   * - island selectors
+     - 12 units, 160/320 um
+     - 0.32
+     - 0.028
+   * - resized
+     - 16 units, 160/160 um
+     - 0.52
+     - 0.043
+
+With stiff bench phases (60 ns edges through 300 ohm) the current is linear in the
+capacitance at 51 to 55 nA per unit, so 1.3 uA would need 24 units with 240 um
+switches, 146 pF of MIM and 0.073 mm2 for the MIM alone. With the real clock buffer
+the curve flattens, because the phase edges slow as the load grows. From 12 to 32
+units the phase fall time grows from 84 to 119 ns and the current only from 0.44 to
+0.66 uA. At 16 units the buffer's edges alone cost 36% of the current (0.816 uA with
+stiff phases against 0.522 uA). The row therefore needs both a buffer that keeps its
+edges near 50 ns into 73 to 97 pF per phase and a core of about 0.08 to 0.09 mm2.
+The largest load that the pump holds at 0.75 V at ss_cold is about 0.54 uA.
 
 Clock buffer
 ------------
@@ -618,7 +657,8 @@ and CLK applied and EN low. The figures are taken as follows. vout_v, ready_v an
 iin_ua are means over the last 10 us before EN falls (or the end of the run).
 settle_mv is the change of mean VOUT between the last two 10 us windows.
 ripple_mv is VOUT's peak to peak over the last 1 us. ready_us runs from EN crossing
-half of VIN to READY crossing half of VOUT. ready_early_v is the highest READY
+half of VIN to READY crossing half of VOUT, read only while VOUT is at 0.5 V or
+more, so that a READY leaking up with a low VOUT does not count. ready_early_v is the highest READY
 before VOUT first reaches 0.5 V. ph_edge_ns is the slowest 10 to 90% edge of PH1 and
 PH2 over the last 2 us. vaux_fwd_v is the largest forward bias of stage 3's n+ nodes
 (A3, B3 and V2) against their island, which follows VAUX.

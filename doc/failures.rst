@@ -102,8 +102,38 @@ every node negative. Every bench sinks its load through a transistor mirror.
 
 Ngspice stopped with "timestep too small" once deep n-well islands went below the
 substrate during start-up. The cause is the ps2dn diode in forward bias. Removing
-the islands' ps2dn diodes let the same run finish in 7 s, so the start-up fix
-below also keeps the islands above the substrate.
+the islands' ps2dn diodes let the same run finish in 7 s. The island selectors
+below keep every island above the substrate (the lowest island in any start-up run
+reads +1 mV), and every start-up run now finishes in 20 to 55 s.
+
+Start-up from every node at 0 V stalled at ss_cold, even with no load. The first
+falling phase kicks the top plates to about -VIN, each stage's NMOS drains the node
+below it, and V(k) ends below V(k-1), which reverse-biases stage k's island on V(k)
+until the stage stops (V2 held at 0.07 V). Each island now takes the higher of
+V(k-1) and V(k) through a cross-coupled PMOS selector.
+
+The selector alone left the islands floating low. At ss_cold PW1 sat at 0.146 V
+with VIN at 0.35 V and V1 at 0.38 V, and at tt with 1 uA VOUT reached only 0.694 V.
+The selector's gate drive is the gap between a stage's input and output, under
+0.1 V near the crossing. Two small PMOS peak followers from the top plates now lift
+each island, since the top plates swing by a whole VIN.
+
+Gating the selector's input side from VOUT locked stage 2 at tt, with V2 below V1
+(0.498 against 0.596 V) and both selector devices off. The gate went back to the
+stage output.
+
+The npn under each n+ node counted the island's deep n-well junction once per
+square micron, because each kit npn unit carries a whole 30 fF junction and m was
+the n+ area. That put about 5.6 pF on each island. The npn's substrate terminal is
+now on the island, and the island's ps2dn diode gives that junction once. VOUT at
+150 us rose from 0.45 to 0.77 V (ss_cold, unloaded, selector only).
+
+The sweep's fixed window for the top-plate step read a share of -0.62 once the real
+clock buffer drove the pump. The window now sits on the measured PH1 edge.
+
+Past 16 units, more MIM bought little on the real clock buffer. From 16 to 32 units
+the current at ss_cold rose only from 0.52 to 0.66 uA, because the phase fall time
+grew from 86 to 119 ns. The pump stays at 16 units.
 
 READY detector
 --------------
