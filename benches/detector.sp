@@ -19,7 +19,7 @@
 
 * segment start times
 .param t1=0
-.param t2={t1+5*tfast}
+.param t2={t1+8*tfast}
 .param t3={t2+tquick+tslow+tclimb}
 .param t4={t3+tclimb}
 .param t5={t4+tsettle}
@@ -39,7 +39,10 @@
 .param delay_ripple={(2-run)*100}
 
 * drive VOUT through 1 kohm
-vdrive drive_ramp 0 pwl(0 0 {tfast} 0.35 {2*tfast} 0.35 {2*tfast+0.5u} 0.5 {3*tfast} 0.5 {4*tfast} 0 {t2} 0
+* The first start rises at 1 V/us from rest, the slope of VOUT when EN is raised
+* again after a discharge, and the second steps at 0.3 V/us from 0.35 V.
+vdrive drive_ramp 0 pwl(0 0 0.5u 0.5 {tfast} 0.5 {2*tfast} 0 {3*tfast} 0
++ {4*tfast} 0.35 {5*tfast} 0.35 {5*tfast+0.5u} 0.5 {6*tfast} 0.5 {7*tfast} 0 {t2} 0
 + {t2+tquick} 0.4 {t2+tquick+tslow} 0.8 {t3} 1.95 {t4} 1.0 {t6} 1.0
 + {t6+tquick} 0.8 {t6+tquick+tslow*0.45/0.4} 0.35 {t7-1u} 0) td={delay_triangle}
 vbase drive_base drive_ramp {0.27*(run-1)}

@@ -106,7 +106,7 @@ xready_up8 READY HOLD ready_up_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 
 xready_down READY HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64 $ wide so that READY stays low at low VOUT
 
 * hold READY low early
-xready_cap READY VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ keeps READY low while nothing conducts on a fast start
+xready_cap READY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ outweighs the coupling from VOUT and HOLD on a 1 V/us start
 
 * wire load estimate
 * Taps and HOLD include about 1% of the MIM plates above them, to substrate.

@@ -38,7 +38,8 @@ def comparator(vout, rise_v, fall_v, low_v=0.0):
 def synthetic_run(rise_v=RISE_V, fall_v=FALL_V, early_v=0.02, supply_na=40.0):
     """The slow run of the bench with an ideal comparator in place of the detector."""
     pieces = [
-        (1, np.concatenate((ramp(0, 0.35, 50), ramp(0.35, 0.5, 50), ramp(0.5, 0, 50)))),
+        (1, np.concatenate((ramp(0, 0.5, 20), ramp(0.5, 0, 20),
+                            ramp(0, 0.35, 50), ramp(0.35, 0.5, 50), ramp(0.5, 0, 50)))),
         (2, ramp(0, 1.95, 2000)),
         (3, ramp(1.95, 1.0, 500)),
         (4, np.full(50, 1.0)),
@@ -131,6 +132,14 @@ def test_ready_low_counts_the_way_up_only():
     falling = np.nonzero(table["v(segment)"] == 1)[0][-30:]
     table["v(ready)"][falling] = table["v(vout)"][falling]
     assert detector_figures.figures(table, synthetic_ripple())["ready_low_v"] == pytest.approx(0.02, abs=1e-3)
+
+
+def test_ready_low_covers_the_first_start():
+    print("a bump on the 1 V/us start counts, though a second start follows it")
+    table = synthetic_run(early_v=0.02)
+    rising = np.nonzero(table["v(segment)"] == 1)[0][5:15]
+    table["v(ready)"][rising] = 0.09
+    assert detector_figures.figures(table, synthetic_ripple())["ready_low_v"] == pytest.approx(0.09)
 
 
 def test_ripple_edges_clean():
