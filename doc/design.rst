@@ -613,6 +613,64 @@ The stand-in is a 57 pF MIM precharged to the starting voltage, which stands for
 20 pF output capacitor and the pump's stored charge. The whole macro's discharge is
 judged in the start-up bench with restart = 1 (rows disable_vout and disable_ready).
 
+READY detector
+--------------
+
+The detector runs from VOUT alone. A divider of four equal elements, each four
+4 um NMOS diodes in series, gives three taps at about 0.11, 0.31 and 0.60 of VOUT.
+A reference sink gated by the middle tap feeds a mirror of two long stacks of
+minimum PMOS into the sense node, which two sinks gated by the lower tap pull down
+through a cascode. Both sinks run in weak inversion at the trip, so the NMOS
+threshold cancels in their current ratio, and the PMOS enters only as the mirror.
+Once READY is high, one of the two sinks is switched off, which sets the
+hysteresis, and a tail limit caps the pair's current, which keeps the standing
+current at 1.0 V under 100 nA. MIMs across the divider elements, sized to the
+division, keep the taps right on fast edges. READY's output stage is a stack of
+eight minimum PMOS against a 32 um NMOS, so that a leaking pull-up cannot lift
+READY while VOUT is low, and a 50 fF MIM on READY divides down the coupling of a
+fast VOUT edge.
+
+.. list-table:: READY detector alone, schematic (detector bench in signoff run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rising threshold (V)
+     - 0.609
+     - 0.618
+     - 0.686
+   * - falling threshold (V)
+     - 0.500
+     - 0.544
+     - 0.438
+   * - hysteresis (mV)
+     - 108.8
+     - 74.1
+     - 247.4
+   * - supply current at VOUT 1.0 V (nA)
+     - 5.2
+     - 0.45
+     - 87.5
+   * - highest READY below VOUT 0.5 V (V)
+     - 0.027
+     - 0.036
+     - 0.048
+   * - READY edges on the rippled ramp
+     - 2
+     - 1
+     - 2
+
+In 30 mismatch samples at tt the rising threshold lies between 0.514 and 0.673 V
+(sigma 36 mV) and the hysteresis is at least 88 mV. The plan asked for 3 sigma
+within 25 mV, which this detector does not reach, and for the corners within
+70 mV, against 77 mV here. At ss_cold READY does not fall on the rippled ramp,
+because below the falling threshold the sense node is pulled down by only about
+1 pA, so READY stays high for milliseconds after VOUT drops. After a restart at
+ss_cold READY reaches 0.13 V before VOUT reaches 0.5 V, because a fast discharge of
+VOUT leaves charge on READY and its hold node. Both are listed in signoff/pending.
+
 Benches
 -------
 

@@ -192,3 +192,28 @@ no device conducts. An 18 fF MIM on READY brought it to 0.049 V.
 Equal divider MIMs divided fast edges below the DC division, because the taps carry
 gate loads, so at ss_cold the taps crept up for milliseconds after a fast rise. The
 MIMs are now sized to the division.
+
+READY detector, third pass
+--------------------------
+
+The detector bench's fast start of 0.3 V/us missed the restart slope of about
+1 V/us, where VOUT rises again while the pump's inner nodes are still charged. On
+such an edge, coupling from VOUT and the hold node lifted READY to 0.059 V at
+ss_cold. The bench now also starts at 1 V/us from rest, and a 50 fF MIM on READY
+brings the peak to 0.036 V.
+
+A start from rest does not reproduce a restart. A fast discharge of VOUT leaves the
+hold node about 0.1 V below VSS and READY up to 0.1 V above it at ss_cold, because
+READY can only follow VOUT down through the reversed pull-up stack. That residue is
+most of the peak that still fails restart_ready_start at ss_cold.
+
+A 98 fF MIM on READY gave the lowest restart peak but held more charge on READY
+after the discharge, so 7 of 30 ss_cold mismatch samples of the whole macro read
+READY above 0.1 V after 50 us with EN low. The MIM was cut to 50 fF, which leaves 2
+of 30 (0.102 V at most) in that mismatch run, which CI does not make.
+
+PMOS return paths from READY to VOUT drained READY after the discharge but leaked
+into READY at ff_hot at low VOUT (0.14 and 0.12 V). An NMOS from the hold node to
+VSS gated by READY locked READY high at ss_cold. A shorter pull-up stack raised
+READY at ff_hot to 0.072 V on the slow ramp, and a wider pull-down loaded the hold
+node and made the restart worse. None was kept.

@@ -6,7 +6,8 @@ thermoelectric or low-voltage solar harvester. From a harvester input of 0.35 to
 converter's controller until the converter can supply itself. The pump is three
 cross-coupled voltage doublers whose NMOS sit in deep n-well islands biased from
 their stage's output and whose PMOS wells sit on their stage's input, so every
-switch runs with forward body bias. An auxiliary stage gives the last NMOS pair
+switch runs with forward body bias. Each island is taken from the higher of its
+stage's input and output, so the pump also starts from every node at 0 V. An auxiliary stage gives the last NMOS pair
 an unloaded copy of VOUT as its body bias. A clock buffer, an output clamp, an
 EN-gated discharge switch and a READY detector complete the macro.
 
@@ -36,7 +37,36 @@ ngspice deck in benches/.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from the
+sign-off run that `make test` makes (`signoff run signoff/iwake.toml`) at the
+three corners of CI: tt (0.35 V, 27 C), ss_cold (ss, 0 C, MIM low) and ff_hot
+(ff, 70 C, MIM high). Where a row gives its own VIN, that VIN is used. A dash marks
+a corner at which the row is not run.
+
+| Row | Condition | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| vout_1ua | VOUT at 1 uA, VIN 0.35 V | at least 0.75 V | 1.20 | 0.043 | 1.08 | missed at ss_cold |
+| vout_max | VOUT with no load, VIN 0.5 V | at most 1.95 V | 1.69 | 1.77 | 1.46 | met |
+| iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.1 | - | - | met |
+| fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.64 | - | met |
+| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 23.7 | none | 12.8 | missed at ss_cold |
+| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.609 | 0.618 | 0.686 | met |
+| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | 0.514 to 0.673 | - | - | met |
+| ready_hyst | READY hysteresis | at least 30 mV | 108.8 | 74.1 | 247.4 | met |
+| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 88.1 at least | - | - | met |
+| leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.499 | met |
+| model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | model not built |
+| function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.20 | 0.004 | 1.08 | met at tt, missed at ss_cold |
+| ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | 0.022 | 0.008 | 0.041 | met |
+| ready_0v30 (stretch) | READY at VIN 0.30 V and 0.5 uA | at least 0.5 V | 0.000 | - | - | missed |
+| ripple (stretch) | VOUT peak to peak at 1 uA | at most 25 mV | 23.9 | - | - | met |
+
+The binding rows that fail at ss_cold fail for one reason. The pump gives 0.52 uA
+into VOUT held at 0.85 V there, against the 1.3 uA that the plan budgeted, so VOUT
+collapses under a 1 uA load. The largest load that it holds at 0.75 V at ss_cold
+is about 0.54 uA. The design notes give the three sizing attempts and what the row
+would take. Every unmet row, with its figure and reason, is listed in
+signoff/pending, which `make test` prints.
 
 ## Use
 
@@ -52,7 +82,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 ```
 
 Both commands install the Python packages of requirements.txt first. `make sweep`
-runs the pump's sizing sweep at ss_cold (about 7 minutes on two cores) and
+runs the pump's sizing sweep at ss_cold (72 runs, about 22 minutes on two cores) and
 `make devices` prints the device currents of the design notes. Neither is part of
 CI.
 
