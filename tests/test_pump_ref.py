@@ -1,5 +1,4 @@
-"""The reference pump must match IWAKE's pump in every device but the bodies, the
-auxiliary stage and the devices that bias the islands."""
+# Reference pump netlist tests
 
 import re
 from pathlib import Path

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""IWAKE pump sizing sweep at ss_cold and VIN 0.35 V."""
+# IWAKE pump sizing sweep
 
 import itertools
 import re
