@@ -14,7 +14,7 @@ $(SETUP): requirements.txt
 
 # start-up bench at the typical corner
 sim: $(SETUP)
-	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35,iload=1e-6
+	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35 --at iload=1e-6
 
 # unit tests, then every sign-off configuration, then the open items
 test: $(SETUP)
