@@ -64,14 +64,22 @@ xmshix VAUX V2 PWX PWX sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.
 * under 0.1 V at ss_cold for much of a start-up, so it cannot lift an island in
 * time. A small copy of each stage's PMOS pair charges the island from the top
 * plates, whose swing is a whole VIN at every corner.
-xmfollowa1 PW1 B1 A1 PW1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowb1 PW1 A1 B1 PW1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowa2 PW2 B2 A2 PW2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowb2 PW2 A2 B2 PW2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowa3 PW3 B3 A3 PW3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowb3 PW3 A3 B3 PW3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowax PWX BX AX PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
-xmfollowbx PWX AX BX PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only island junction current
+xmfollowa1_1 PW1 B1 followa1 PW1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowa1_2 followa1 B1 A1 PW1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowb1_1 PW1 A1 followb1 PW1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowb1_2 followb1 A1 B1 PW1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowa2_1 PW2 B2 followa2 PW2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowa2_2 followa2 B2 A2 PW2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowb2_1 PW2 A2 followb2 PW2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowb2_2 followb2 A2 B2 PW2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowa3_1 PW3 B3 followa3 PW3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowa3_2 followa3 B3 A3 PW3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowb3_1 PW3 A3 followb3 PW3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowb3_2 followb3 A3 B3 PW3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowax_1 PWX BX followax PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowax_2 followax BX AX PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfollowbx_1 PWX AX followbx PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
+xmfollowbx_2 followbx AX BX PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load estimate
 cwa1 A1 VSS 60f
