@@ -1,10 +1,12 @@
 # IWAKE build and checks
 
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: sim test pytest signoff devices sweep clean
+.PHONY: sim test pytest signoff devices sweep layout clean
 
 # install Python packages once
 $(SETUP): requirements.txt
@@ -12,12 +14,19 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
+# pump core layout
+layout: build/layout/iwake_pump.gds
+
+build/layout/iwake_pump.gds: layout/iwake_pump.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/iwake_pump.py --out $@
+
 # start-up bench at the typical corner
 sim: $(SETUP)
 	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35 --at iload=1e-6
 
 # unit tests, then every sign-off configuration, then the open items
-test: $(SETUP)
+test: $(SETUP) layout
 	$(PYTHON) -m pytest -v tests
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -28,7 +37,7 @@ test: $(SETUP)
 	cat signoff/pending; \
 	exit $$status
 
-pytest: $(SETUP)
+pytest: $(SETUP) layout
 	$(PYTHON) -m pytest -v tests
 
 # device currents per micron at the three corners

@@ -35,8 +35,9 @@
 
 * Each run delays the other run's sources beyond its own end, so that one
 * netlist serves both transients.
-.param delay_triangle={(run-1)*10}
-.param delay_ripple={(2-run)*100}
+.param delay_triangle={run == 1 ? 0 : 10}
+.param delay_ripple={run == 2 ? 0 : 100}
+.param delay_fall={run == 3 ? 0 : 100}
 
 * drive VOUT through 1 kohm
 * The first start rises at 1 V/us from rest, the slope of VOUT when EN is raised
@@ -45,9 +46,12 @@ vdrive drive_ramp 0 pwl(0 0 0.5u 0.5 {tfast} 0.5 {2*tfast} 0 {3*tfast} 0
 + {4*tfast} 0.35 {5*tfast} 0.35 {5*tfast+0.5u} 0.5 {6*tfast} 0.5 {7*tfast} 0 {t2} 0
 + {t2+tquick} 0.4 {t2+tquick+tslow} 0.8 {t3} 1.95 {t4} 1.0 {t6} 1.0
 + {t6+tquick} 0.8 {t6+tquick+tslow*0.45/0.4} 0.35 {t7-1u} 0) td={delay_triangle}
-vbase drive_base drive_ramp {0.27*(run-1)}
+vbase drive_base drive_ramp {run == 2 ? 0.27 : 0}
 vrippled drive_rippled drive_base pwl(0 0 {ripple_top} 0.6 {ripple_down} 0.6 {ripple_bottom} 0 {ripple_end} 0) td={delay_ripple}
-vripple drive drive_rippled sin(0 {ripple/2} 2meg {delay_ripple})
+vripple drive_sine drive_rippled sin(0 {ripple/2} 2meg {delay_ripple})
+
+* third run, a collapse from 0.8 V to 0.4 V in 1 us once READY is high
+vfall drive drive_sine pwl(0 0 10u 0.8 210u 0.8 211u 0.4 260u 0.4) td={delay_fall}
 rdrive drive VOUT 1k
 
 * mark the segments for the post script
@@ -81,5 +85,11 @@ alterparam run=2
 reset
 tran 20n 1.26m 0 62.5n
 wrdata ripple.txt v(VOUT) v(READY)
+
+* rerun with the collapse
+alterparam run=3
+reset
+tran 20n 260u 0 20n
+wrdata collapse.txt v(VOUT) v(READY)
 .endc
 .end

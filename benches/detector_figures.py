@@ -14,6 +14,7 @@ SEGMENT_HOLD = 5
 SEGMENT_DOWN = (3, 4, 5, 6)
 LOW_LIMIT_V = 0.5
 READ_FLOOR_V = 0.2
+COLLAPSE_FROM_V = 0.8
 
 
 def segment_window(time, segment, number):
@@ -65,6 +66,23 @@ def ready_edges(time, vout, ready, start, stop):
     return measure.count_edges(time[inside], ready[inside] / vout[inside], 0.3, 0.7)
 
 
+def collapse_figures(table):
+    """Time from the start of VOUT's collapse until READY falls below half of VOUT."""
+    time = table["time"]
+    vout = measure.column(table, "v(vout)")
+    ready = measure.column(table, "v(ready)")
+    top = measure.first_crossing(time, vout, COLLAPSE_FROM_V - 0.01, 1)
+    if top is None:
+        raise MeasureError(f"VOUT never reaches {COLLAPSE_FROM_V} V before the collapse")
+    start = measure.first_crossing(time, vout, COLLAPSE_FROM_V - 0.01, -1, after=top)
+    if start is None:
+        raise MeasureError("VOUT never collapses")
+    if measure.value_at(time, ready_margin(vout, ready), start) <= 0:
+        raise MeasureError("READY is not high when VOUT starts to collapse")
+    fall = measure.first_crossing(time, ready_margin(vout, ready), 0.0, -1, after=start)
+    return {"ready_fall_us": (fall - start) * 1e6 if fall is not None else float("nan")}
+
+
 def figures(table, rippled):
     time = table["time"]
     vout = measure.column(table, "v(vout)")
@@ -98,10 +116,12 @@ def figures(table, rippled):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = [os.path.join(folder, name) for name in ("detector.txt", "ripple.txt")]
-    print(f"reading {' and '.join(paths)}", file=sys.stderr)
+    paths = [os.path.join(folder, name) for name in ("detector.txt", "ripple.txt", "collapse.txt")]
+    print(f"reading {', '.join(paths)}", file=sys.stderr)
     try:
-        values = figures(*(measure.read_table(path) for path in paths))
+        tables = [measure.read_table(path) for path in paths]
+        values = figures(*tables[:2])
+        values.update(collapse_figures(tables[2]))
     except MeasureError as error:
         print(f"detector_figures: {error}", file=sys.stderr)
         return 1

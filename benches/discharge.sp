@@ -14,7 +14,9 @@ renable enablesource en 1k
 
 * switch discharging the output and the pump's stored charge
 * A 57 pF MIM precharged to 1.9 V holds 108 pC, the 20 pF load and 70 pC of pump charge.
-xdut vin 0 en vout iwake_discharge
+xdut vin 0 en vout v2 ready iwake_discharge
+cready ready 0 50f
+.ic v(ready)={vstart}
 xstore vout 0 sky130_fd_pr__cap_mim_m3_1 w=168.8 l=168.8
 .ic v(vout)={vstart}
 
@@ -24,14 +26,14 @@ rhold holdsource hold 1k
 vsupplyleak sourceleak 0 {vdd}
 rsourceleak sourceleak vinleak 200
 venableleak enleak 0 {vdd}
-xleak vinleak 0 enleak hold iwake_discharge
+xleak vinleak 0 enleak hold hold hold iwake_discharge
 
 * driver current from VIN with EN low and VOUT discharged, then EN raised at 40 us
 vsupplyidle sourceidle 0 {vdd}
 rsourceidle sourceidle vinidle 200
 venableidle enableidlesource 0 pwl(0 0 40u 0 {40u + 100n} {vdd})
 renableidle enableidlesource enidle 1k
-xidle vinidle 0 enidle 0 iwake_discharge
+xidle vinidle 0 enidle 0 0 0 iwake_discharge
 
 .tran 10n 60u
 

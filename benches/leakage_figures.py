@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import MeasureError, column, mean_over, report
+from measure import MeasureError, column, delivered, mean_over, report
 
 WINDOW = 10e-6
 SETTLE = 50e-6
@@ -19,6 +19,8 @@ def figures(table):
     return {
         "iin_ua": last * 1e6,
         "drift_na": (last - before) * 1e9,
+        "clk_off_ua": mean_over(time, delivered(column(table, "i(vclock)")), stop - WINDOW, stop) * 1e6,
+        "en_off_ua": mean_over(time, delivered(column(table, "i(venable)")), stop - WINDOW, stop) * 1e6,
         "buffer_ua": mean_over(time, -column(table, "i(vbuffer)"), stop - WINDOW, stop) * 1e6,
     }
 

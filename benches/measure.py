@@ -59,6 +59,11 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
+def delivered(current):
+    """Current that a source delivers, from its branch current, counting nothing while it takes current."""
+    return np.clip(-np.asarray(current, dtype=float), 0.0, None)
+
+
 def mean_over(time, values, start, stop):
     """Time average of a piecewise-linear waveform over [start, stop]."""
     _window(time, start, stop)

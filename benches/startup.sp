@@ -36,13 +36,13 @@ xmsink vout reference 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xmloadp readyb ready vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmloadn readyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-.save v(vin) v(en) v(vout) v(ready) i(vsupply) v(xdut.ph1) v(xdut.ph2) v(xdut.v2) v(xdut.pw3) v(xdut.a3) v(xdut.b3)
+.save v(vin) v(en) v(vout) v(ready) i(vsupply) i(vclock) i(venable) v(xdut.ph1) v(xdut.ph2) v(xdut.v2) v(xdut.pw3) v(xdut.a3) v(xdut.b3)
 .tran 5n {tstop} 0 10n uic
 
 .control
 set wr_vecnames
 set wr_singlescale
 run
-wrdata startup.txt v(vin) v(en) v(vout) v(ready) i(vsupply) v(xdut.ph1) v(xdut.ph2) v(xdut.v2) v(xdut.pw3) v(xdut.a3) v(xdut.b3)
+wrdata startup.txt v(vin) v(en) v(vout) v(ready) i(vsupply) i(vclock) i(venable) v(xdut.ph1) v(xdut.ph2) v(xdut.v2) v(xdut.pw3) v(xdut.a3) v(xdut.b3)
 .endc
 .end

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, column, crossings, extremes, first_crossing, mean_over, report, transition_times, value_at
+from measure import MeasureError, column, crossings, delivered, extremes, first_crossing, mean_over, report, transition_times, value_at
 
 PERIOD = 500e-9
 WINDOW = 20 * PERIOD
@@ -84,6 +84,8 @@ def figures(table):
     found["ripple_mv"] = 1e3 * (high - low)
     found["iin_ua"] = 1e6 * mean_over(time, -column(table, "i(vsupply)"), settled - WINDOW, settled)
     found["ready_v"] = mean_over(time, ready, settled - WINDOW, settled)
+    found["clk_in_ua"] = 1e6 * mean_over(time, delivered(column(table, "i(vclock)")), settled - WINDOW, settled)
+    found["en_in_ua"] = 1e6 * mean_over(time, delivered(column(table, "i(venable)")), settled - WINDOW, settled)
     rise = ready_rise(time, vout, ready, start)
     found["ready_us"] = (rise - start) * 1e6 if rise is not None and rise < settled else float("nan")
     found["ready_early_v"] = early_ready(time, vout, ready, time[0])
@@ -95,6 +97,7 @@ def figures(table):
         again = rising[1]
         found["vout_off_v"] = value_at(time, vout, again)
         found["ready_off_v"] = value_at(time, ready, again)
+        found["v2_off_v"] = value_at(time, column(table, "v(xdut.v2)"), again)
         found["ready_early_restart_v"] = early_ready(time, vout, ready, again)
         found["vaux_fwd_restart_v"] = forward_bias(table, again, time[-1])
         rise = ready_rise(time, vout, ready, again)

@@ -23,7 +23,7 @@ xwellsx VSS V2 VAUX AX BX PWX V2 V2 VAUX iwake_wells island_area=150 island_peri
 
 * output
 xclamp VOUT VSS iwake_clamp
-xdischarge VIN VSS EN VOUT iwake_discharge
+xdischarge VIN VSS EN VOUT V2 READY iwake_discharge
 xready VOUT VSS READY iwake_ready
 
 .ends iwake

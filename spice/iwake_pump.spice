@@ -81,27 +81,4 @@ xmfollowax_2 followax BX AX PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0
 xmfollowbx_1 PWX AX followbx PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, since with EN low it passes selector current at ff_hot
 xmfollowbx_2 followbx AX BX PWX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimate
-cwa1 A1 VSS 60f
-cwb1 B1 VSS 60f
-cwa2 A2 VSS 60f
-cwb2 B2 VSS 60f
-cwa3 A3 VSS 60f
-cwb3 B3 VSS 60f
-cwax AX VSS 10f
-cwbx BX VSS 10f
-cwv1 V1 VSS 40f
-cwv2 V2 VSS 40f
-cwvaux VAUX VSS 20f
-cwvout VOUT VSS 40f
-cwvin VIN VSS 40f
-cwpw1 PW1 VSS 10f
-cwpw2 PW2 VSS 10f
-cwpw3 PW3 VSS 10f
-cwpwx PWX VSS 5f
-
-* MIM bottom plates to substrate
-cbph1 PH1 VSS 369f $ 0.75% of 49 pF on each phase
-cbph2 PH2 VSS 369f $ 0.75% of 49 pF on each phase
-
 .ends iwake_pump

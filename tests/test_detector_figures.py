@@ -73,9 +73,18 @@ def write_table(path, table, names=("time", "v(vout)", "v(ready)", "v(segment)",
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
+def synthetic_collapse(fall_after_us=4.0, top_v=0.8, ready_high=True):
+    """VOUT held at top_v, then stepped to 0.4 V in 1 us from 200 us, with READY falling a known time later."""
+    time = np.arange(0, 260e-6, 20e-9)
+    vout = np.interp(time, [0, 10e-6, 200e-6, 201e-6, 260e-6], [0, top_v, top_v, 0.4, 0.4])
+    high = (time > 20e-6) & (time < 200e-6 + fall_after_us * 1e-6) if ready_high else np.zeros_like(time, dtype=bool)
+    return {"time": time, "v(vout)": vout, "v(ready)": np.where(high, vout, 0.0)}
+
+
 def write_run(folder):
     write_table(folder / "detector.txt", synthetic_run())
     write_table(folder / "ripple.txt", synthetic_ripple(), ("time", "v(vout)", "v(ready)"))
+    write_table(folder / "collapse.txt", synthetic_collapse(), ("time", "v(vout)", "v(ready)"))
 
 
 def run_script(folder):
@@ -169,13 +178,35 @@ def test_no_rise_fails():
         detector_figures.figures(table, synthetic_ripple())
 
 
+def test_collapse_time_is_from_the_start_of_the_fall():
+    print("READY falling 4 us and 9 us after VOUT starts to collapse")
+    four = detector_figures.collapse_figures(synthetic_collapse(fall_after_us=4.0))["ready_fall_us"]
+    nine = detector_figures.collapse_figures(synthetic_collapse(fall_after_us=9.0))["ready_fall_us"]
+    assert four == pytest.approx(4.0, abs=0.05)
+    assert nine == pytest.approx(9.0, abs=0.05)
+
+
+def test_collapse_without_fall_is_not_a_number():
+    print("READY that stays high after the collapse gives no time")
+    assert np.isnan(detector_figures.collapse_figures(synthetic_collapse(fall_after_us=100.0))["ready_fall_us"])
+
+
+def test_collapse_needs_ready_high_and_a_collapse():
+    print("READY low before the collapse, and VOUT that never reaches 0.8 V, fail")
+    with pytest.raises(MeasureError):
+        detector_figures.collapse_figures(synthetic_collapse(ready_high=False))
+    with pytest.raises(MeasureError):
+        detector_figures.collapse_figures(synthetic_collapse(top_v=0.7))
+
+
 def test_script_prints_figures(tmp_path):
-    print("the script prints six figures from a written waveform")
+    print("the script prints seven figures from written waveforms")
     write_run(tmp_path)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"rise_v", "fall_v", "hyst_mv", "iq_na", "ready_low_v", "ready_edges"}
+    assert set(printed) == {"rise_v", "fall_v", "hyst_mv", "iq_na", "ready_low_v", "ready_edges", "ready_fall_us"}
+    assert float(printed["ready_fall_us"]) == pytest.approx(4.0, abs=0.05)
     assert float(printed["rise_v"]) == pytest.approx(RISE_V, abs=2e-3)
 
 
@@ -190,6 +221,15 @@ def test_script_fails_without_rippled_run(tmp_path):
     print("the script fails when the rippled run is missing")
     write_run(tmp_path)
     (tmp_path / "ripple.txt").unlink()
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_script_fails_without_collapse_run(tmp_path):
+    print("the script fails when the collapse run is missing")
+    write_run(tmp_path)
+    (tmp_path / "collapse.txt").unlink()
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

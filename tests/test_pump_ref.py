@@ -70,9 +70,10 @@ def is_auxiliary(element):
 
 
 def is_selector(element):
-    """A selector, a peak follower or an island wire load touches an island other than by a body."""
+    """A selector, a peak follower or an island wire load touches an island or a follower's inner node
+    other than by a body."""
     nodes = element["nodes"][:3] if is_mos(element) else element["nodes"]
-    return bool(ISLAND_NODES & set(nodes))
+    return bool(ISLAND_NODES & set(nodes)) or any(node.lower().startswith("follow") for node in nodes)
 
 
 def is_pump_only(element):
@@ -98,14 +99,15 @@ def compare(pump_path, reference_path):
     if [port for port in pump_ports if port not in AUXILIARY_NODES | ISLAND_NODES] != reference_ports:
         differences.append(f"ports differ: {pump_ports} against {reference_ports}")
 
-    main = {name: device for name, device in pump.items() if not is_pump_only(device)}
-    for name in sorted(set(main) | set(reference)):
-        if name not in main or name not in reference:
+    # Wire-load and bottom-plate estimates are left out, since the drawn pump has none
+    # and its extraction gives them.
+    main = {name: device for name, device in pump.items() if not is_pump_only(device) and name[0] == "x"}
+    reference_devices = {name: device for name, device in reference.items() if name[0] == "x"}
+    for name in sorted(set(main) | set(reference_devices)):
+        if name not in main or name not in reference_devices:
             differences.append(f"{name} is in one netlist only")
             continue
-        ours, theirs = main[name], reference[name]
-        if name.startswith("cbph"):
-            continue
+        ours, theirs = main[name], reference_devices[name]
         if ours["model"] != theirs["model"] or ours["value"] != theirs["value"]:
             differences.append(f"{name}: model or value differs")
         nodes_ours = ours["nodes"][:3] if is_mos(ours) else ours["nodes"]
@@ -173,12 +175,18 @@ def test_reference_matches_pump():
         assert all(device["nodes"][3] == island for device in pump.values()
                    if is_mos(device) and device["nodes"][2] == island), island
 
-    print("checking the island peak followers")
+    print("checking the island peak followers, two PMOS in series from a top plate to its island")
     for island, (top, bottom) in (("PW1", ("A1", "B1")), ("PW2", ("A2", "B2")),
                                   ("PW3", ("A3", "B3")), ("PWX", ("AX", "BX"))):
-        pairs = sorted((device["nodes"][1], device["nodes"][2]) for device in pump.values()
-                       if is_mos(device) and device["nodes"][0] == island and device["nodes"][3] == island)
-        assert pairs == sorted([(top, bottom), (bottom, top)]), island
+        pairs = []
+        for upper in pump.values():
+            if is_mos(upper) and upper["nodes"][0] == island and upper["nodes"][3] == island:
+                lower = [device for device in pump.values() if is_mos(device)
+                         and device["nodes"][0] == upper["nodes"][2] and device["nodes"][1] == upper["nodes"][1]
+                         and device["nodes"][3] == island]
+                assert len(lower) == 1, upper["name"]
+                pairs.append((upper["nodes"][1], lower[0]["nodes"][2]))
+        assert sorted(pairs) == sorted([(top, bottom), (bottom, top)]), island
     assert not any(is_selector(device) for device in reference.values())
     selectors = [name for name, device in pump.items() if is_selector(device)]
     print(f"  {len(reference)} shared elements match, {len(selectors)} island elements in the pump only")

@@ -20,6 +20,11 @@ def phase(time, rise, fall, vin, shift=0.0):
     return vin * (up - down)
 
 
+def source_current(time, delivering, taking):
+    """A 2 MHz branch current that delivers for the first half of each period and takes current in the second."""
+    return np.where(np.mod(time, 500e-9) < 250e-9, delivering, taking)
+
+
 def waveform(stop=40e-6, ready_at=20e-6, rise1=30e-9, fall1=50e-9, rise2=40e-9, fall2=20e-9, restart=False):
     time = np.arange(0, stop + STEP / 2, STEP)
     vin = np.full_like(time, 0.35)
@@ -39,6 +44,8 @@ def waveform(stop=40e-6, ready_at=20e-6, rise1=30e-9, fall1=50e-9, rise2=40e-9, 
     table = {
         "v(vin)": vin, "v(en)": enable, "v(vout)": vout, "v(ready)": ready,
         "i(vsupply)": np.full_like(time, -10e-6),
+        "i(vclock)": source_current(time, -0.3e-6, 0.5e-6),
+        "i(venable)": np.full_like(time, 0.04e-6),
         "v(xdut.ph1)": phase(time, rise1, fall1, 0.35),
         "v(xdut.ph2)": phase(time, rise2, fall2, 0.35, shift=250e-9),
         "v(xdut.v2)": 0.8 * np.ones_like(time),
@@ -61,6 +68,21 @@ def test_settled_figures():
     assert found["ready_v"] == pytest.approx(1.0, abs=1e-3)
     assert found["ready_early_v"] == pytest.approx(0.08, abs=1e-3)
     assert found["vaux_fwd_v"] == pytest.approx(0.55, abs=1e-3)
+    assert found["clk_in_ua"] == pytest.approx(0.15, abs=0.01)
+    assert found["en_in_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_source_counts_only_what_it_delivers():
+    print("a source that delivers 0.3 uA half the time and takes 0.5 uA the other half delivers 0.15 uA")
+    table = waveform()
+    assert startup.figures(table)["clk_in_ua"] == pytest.approx(0.15, abs=0.01)
+    table["i(vclock)"] = -table["i(vclock)"]
+    assert startup.figures(table)["clk_in_ua"] == pytest.approx(0.25, abs=0.01)
+    table["i(venable)"] = -table["i(venable)"]
+    assert startup.figures(table)["en_in_ua"] == pytest.approx(0.04, abs=1e-3)
+    del table["i(vclock)"]
+    with pytest.raises(measure.MeasureError):
+        startup.figures(table)
 
 
 def test_ready_time_counts_from_enable():
@@ -103,6 +125,7 @@ def test_restart_figures():
     assert found["vout_off_v"] == pytest.approx(0.05, abs=1e-3)
     assert found["ready_off_v"] == pytest.approx(0.0, abs=1e-3)
     assert found["ready_early_restart_v"] == pytest.approx(0.03, abs=1e-3)
+    assert found["v2_off_v"] == pytest.approx(0.8, abs=1e-3)
     assert "ready_off_v" not in startup.figures(waveform())
 
 
@@ -130,8 +153,11 @@ def test_leakage_figures():
     print("leakage current and drift of a known run")
     time = np.arange(0, 60e-6 + 5e-9, 10e-9)
     supply = -(0.5e-6 + 0.1e-6 * (time > 50e-6) + 1e-6 * np.sin(2 * np.pi * 2e6 * time))
-    table = {"time": time, "v(vin)": np.full_like(time, 0.5), "i(vsupply)": supply, "i(vbuffer)": np.full_like(time, -0.2e-6)}
+    table = {"time": time, "v(vin)": np.full_like(time, 0.5), "i(vsupply)": supply, "i(vbuffer)": np.full_like(time, -0.2e-6),
+             "i(vclock)": source_current(time, -0.3e-6, 0.5e-6), "i(venable)": np.full_like(time, -0.05e-6)}
     found = leakage.figures(table)
+    assert found["clk_off_ua"] == pytest.approx(0.15, abs=0.01)
+    assert found["en_off_ua"] == pytest.approx(0.05, abs=1e-3)
     assert found["iin_ua"] == pytest.approx(0.6, abs=2e-3)
     assert found["drift_na"] == pytest.approx(100, abs=2)
     assert found["buffer_ua"] == pytest.approx(0.2)

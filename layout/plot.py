@@ -1,0 +1,37 @@
+# IWAKE pump core picture
+#
+# Generated picture: doc/iwake_pump_layout.png is written by this script from the
+# drawn GDS and is not edited by hand.
+
+import argparse
+import os
+
+import klayout.lay as lay
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Render the drawn pump core to a PNG.")
+    parser.add_argument("--gds", default="build/layout/iwake_pump.gds")
+    parser.add_argument("--out", default="doc/iwake_pump_layout.png")
+    parser.add_argument("--width", type=int, default=900)
+    args = parser.parse_args()
+
+    # load the layout with the PDK's layer colours
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+
+    # render with the core's aspect ratio on a white background
+    box = view.box()
+    height = int(args.width * box.height() / box.width())
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(args.out, args.width, height)
+    print(f"plot: wrote {args.out} ({args.width} x {height} px)")
+
+
+if __name__ == "__main__":
+    main()
