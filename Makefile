@@ -22,7 +22,7 @@ build/layout/iwake_pump.gds: layout/iwake_pump.py
 	$(KLAYOUT_PYTHON) layout/iwake_pump.py --out $@
 
 # start-up bench at the typical corner
-sim: $(SETUP)
+sim: $(SETUP) layout
 	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35 --at iload=1e-6
 
 # unit tests, then every sign-off configuration, then the open items

@@ -29,8 +29,8 @@ xpump vinpump 0 load1 load2 vout v1 v2 vaux a1 b1 a2 b2 a3 b3 ax bx pw1 pw2 pw3 
 xwells1 0 vinpump v1 a1 b1 pw1 vinpump vinpump v1 iwake_wells
 xwells2 0 v1 v2 a2 b2 pw2 v1 v1 v2 iwake_wells
 xwells3 0 v2 vout a3 b3 pw3 v2 v2 vaux iwake_wells
-xwellsx 0 v2 vaux ax bx pwx v2 v2 vaux iwake_wells island_area=150 island_perimeter=49 nplus_area=4.64 nplus_low_area=9.28
-+ pplus_area=9.28 pplus_high_area=18.56 nwell_area=149 nwell_perimeter=49
+xwellsx 0 v2 vaux ax bx pwx v2 v2 vaux iwake_wells island_area=425.5 island_perimeter=85.5 nplus_area=4.64 nplus_low_area=9.28
++ pplus_area=9.28 pplus_high_area=18.56 nwell_area=116 nwell_perimeter=43.7
 
 * second buffer parked with EN low and CLK running, on a stand-in load
 vsupplyoff sourceoff 0 {vdd}

@@ -11,7 +11,8 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -24,9 +25,11 @@ TRACK_PITCH = 0.9
 PAD_OFFSET = 1.25
 TAP_GAP = 0.45
 TAP_WIDTH = 0.41
+RING = 1.5
+RING_TAP = 0.55
 
 UNIT = 22.4
-LINE = 3.0
+STRIP = 3.0
 PITCH = 24.0
 COLUMNS = 8
 
@@ -73,7 +76,7 @@ class Core:
         half = size / 2
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    # via stack from met1 or met2 up to met3 at one point
+    # stack vias from met1 or met2 up to met3
     def stack(self, x, y, low):
         if low == "met1":
             self.cut("via1", x, y, 0.15)
@@ -149,19 +152,19 @@ def mos(core, frame, kind, fingers, width, roles, gate_side, tie_reach=0.0):
     def rect(layer, x0, y0, x1, y1):
         core.rect(layer, *frame.box(x0, y0, x1, y1))
 
-    # diffusion, implant and threshold
+    # draw diffusion, implant and threshold marker
     rect("diff", 0, 0, length, width)
     rect(implant, -0.125, -0.125, length + 0.125, width + 0.125)
     rect("lvtn", -0.18, -0.18, length + 0.18, width + 0.18)
 
-    # gates and the poly bar above them
+    # draw gates joined by a poly bar above them
     top_poly = width + 0.7
     for index in range(fingers):
         left = END + index * (GATE + INNER)
         rect("poly", left, -0.13, left + GATE, top_poly)
     rect("poly", END, width + 0.2, length - END, top_poly)
 
-    # gate contacts along the bar
+    # contact the bar and bring it out to the gate pad
     centres = [END + index * (GATE + INNER) + GATE / 2 for index in range(fingers)]
     for centre in centres:
         rect("licon", centre - 0.085, width + 0.365, centre + 0.085, width + 0.535)
@@ -172,7 +175,7 @@ def mos(core, frame, kind, fingers, width, roles, gate_side, tie_reach=0.0):
     rect("mcon", pad - 0.085, width + 0.365, pad + 0.085, width + 0.535)
     rect("met1", pad - 0.15, width + 0.3, pad + 0.15, width + 0.6)
 
-    # source and drain strips
+    # contact source and drain strips
     bars = {"bottom": [], "top": []}
     for index, role in enumerate(roles):
         if role is None:
@@ -259,15 +262,16 @@ class Stage:
         self.nets = nets
         self.n_length = diff_length(n_fingers)
         self.p_length = diff_length(p_fingers)
-        # followers, low selector, high selector: fingers, width, roles, gate net
+        # list peak followers and island selectors (fingers, width, strips, gate net, drain net)
         self.smalls = [
-            ("follow_a", 2, 2.0, ["tie", None, "top"], "B", "A"),
-            ("follow_b", 2, 2.0, ["tie", None, "top"], "A", "B"),
-            ("select_low", 1, 2.0, ["tie", "top"], "HI", "LO"),
-            ("select_high", 2, 4.0, ["tie", "top", "tie"], "LO", "HI"),
+            (2, 2.0, ["tie", None, "top"], "B", "A"),
+            (2, 2.0, ["tie", None, "top"], "A", "B"),
+            (1, 2.0, ["tie", "top"], "HI", "LO"),
+            (2, 4.0, ["tie", "top", "tie"], "LO", "HI"),
         ]
-        small_span = sum(diff_length(item[1]) + PAD_OFFSET + 1.6 for item in self.smalls)
-        # keep the small PMOS row between the A and B drops
+        small_span = sum(diff_length(item[0]) + PAD_OFFSET + 1.6 for item in self.smalls)
+
+        # widen the NMOS pair until the small PMOS row fits between its drain drops
         inner = 2 * (TAP_GAP + TAP_WIDTH) - TAP_WIDTH
         needed = small_span + 4.5 - 2 * self.n_length
         self.pair_gap = max(inner, needed)
@@ -284,18 +288,18 @@ class Stage:
         p_bar_top = levels["p_diff"] + self.p_width + 0.9 + BAR
         levels["tracks"] = [p_bar_top + 0.6 + TRACK / 2 + index * TRACK_PITCH for index in range(4)]
         tracks_top = levels["tracks"][-1] + TRACK / 2
-        small_max = max(item[2] for item in self.smalls)
-        # diffusion top of the small PMOS, which hang below it
+        small_max = max(item[1] for item in self.smalls)
+
+        # place the small PMOS, which hang below this level, clear of the tracks and the PMOS well
         small_top = max(tracks_top + 0.5 + BAR + 0.9 + small_max,
                         levels["p_well_top"] + 4.5 + 0.6 + small_max)
         levels["small_top"] = small_top
-        levels["dnwell_bottom"] = small_top - small_max - 0.6
+        levels["dnwell_bottom"] = small_top - small_max - 0.3
         levels["ring_tap"] = small_top + 0.5
-        levels["ring_inner"] = small_top + 1.3
-        levels["n_diff"] = small_top + 1.6 + 2 * BAR
-        n_top = levels["n_diff"] + self.n_width
-        levels["ring_top_inner"] = n_top + 0.4 + BAR + 0.4
-        levels["dnwell_top"] = levels["ring_top_inner"] + 2.1
+        levels["ring_inner"] = small_top + 1.2
+        levels["n_diff"] = small_top + 1.9
+        levels["ring_top_inner"] = levels["n_diff"] + self.n_width + 0.5
+        levels["dnwell_top"] = levels["ring_top_inner"] + RING - 0.4
         levels["top"] = levels["dnwell_top"] + 0.4
         return levels
 
@@ -304,15 +308,15 @@ class Stage:
         nets = self.nets
         centre = x0 + self.width / 2
 
-        # island rings and wells
-        island_x0 = centre - self.n_span / 2 - PAD_OFFSET - 0.6 - 3.0
-        island_x1 = centre + self.n_span / 2 + PAD_OFFSET + 0.6 + 3.0
+        # draw the island and its n-well ring
+        island_x0 = centre - self.n_span / 2 - TAP_GAP - TAP_WIDTH - 0.3 - (RING - 0.4)
+        island_x1 = centre + self.n_span / 2 + TAP_GAP + TAP_WIDTH + 0.3 + (RING - 0.4)
         dn_y0 = y0 + levels["dnwell_bottom"]
         dn_y1 = y0 + levels["dnwell_top"]
         core.rect("dnwell", island_x0, dn_y0, island_x1, dn_y1)
         ring_x0, ring_x1 = island_x0 - 0.4, island_x1 + 0.4
         ring_y0, ring_y1 = dn_y0 - 0.4, dn_y1 + 0.4
-        inner_x0, inner_x1 = island_x0 + 2.1, island_x1 - 2.1
+        inner_x0, inner_x1 = ring_x0 + RING, ring_x1 - RING
         inner_y0 = y0 + levels["ring_inner"]
         inner_y1 = y0 + levels["ring_top_inner"]
         core.rect("nwell", ring_x0, ring_y0, ring_x1, inner_y0)
@@ -320,26 +324,26 @@ class Stage:
         core.rect("nwell", ring_x0, ring_y0, inner_x0, ring_y1)
         core.rect("nwell", inner_x1, ring_y0, ring_x1, ring_y1)
 
-        # island ring taps, all on the island's own net
+        # tap the ring and label the island net
         tap_y0 = y0 + levels["ring_tap"]
-        top_tap_y = inner_y1 + 0.9
-        tap_bar(core, "n", ring_x0 + 0.8, ring_x1 - 0.8, tap_y0)
-        tap_bar(core, "n", ring_x0 + 0.8, ring_x1 - 0.8, top_tap_y)
-        side_x0 = ring_x0 + 0.8
-        side_x1 = ring_x1 - 0.8 - TAP_WIDTH
+        top_tap_y = ring_y1 - RING_TAP - TAP_WIDTH
+        tap_bar(core, "n", ring_x0 + RING_TAP, ring_x1 - RING_TAP, tap_y0)
+        tap_bar(core, "n", ring_x0 + RING_TAP, ring_x1 - RING_TAP, top_tap_y)
+        side_x0 = ring_x0 + RING_TAP
+        side_x1 = ring_x1 - RING_TAP - TAP_WIDTH
         contacts = (tap_y0 + TAP_WIDTH + 0.3, top_tap_y - 0.3)
         tap_strip(core, "n", side_x0, tap_y0, top_tap_y + TAP_WIDTH, contacts=contacts)
         tap_strip(core, "n", side_x1, tap_y0, top_tap_y + TAP_WIDTH, contacts=contacts)
         middle = TAP_WIDTH / 2
         core.rect("li", side_x0 + middle - 0.085, tap_y0 + middle, side_x0 + middle + 0.085, top_tap_y + middle)
         core.rect("li", side_x1 + middle - 0.085, tap_y0 + middle, side_x1 + middle + 0.085, top_tap_y + middle)
-        pw_x = ring_x0 + 1.5
+        pw_x = side_x0 + middle
         pw_y = top_tap_y + middle
         core.cut("mcon", pw_x, pw_y, 0.17)
         core.rect("met1", pw_x - 0.4, pw_y - 0.2, pw_x + 0.4, pw_y + 0.2)
         core.label("met1", nets["PW"], pw_x, pw_y)
 
-        # NMOS pair, drains facing the channel below
+        # draw the NMOS pair with its drains facing the channel below
         n_y = y0 + levels["n_diff"]
         na_x = centre - self.n_span / 2
         nb_x = centre + self.n_span / 2
@@ -353,12 +357,12 @@ class Stage:
                       nb_x - self.n_length - TAP_GAP - TAP_WIDTH, nb_x + TAP_GAP):
             tap_strip(core, "p", tap_x, n_y, n_y + self.n_width, reach_to=tap_top)
 
-        # NMOS sources to the stage input
+        # join the NMOS sources and take them to the stage input
         source_y = (mna["bottom"][1] + mna["bottom"][3]) / 2
         core.rect("met1", mna["bottom"][0], mna["bottom"][1], mnb["bottom"][2], mna["bottom"][3])
         self.to_trunk(core, "met1", mnb["bottom"][2], source_y, trunks[nets["IN"]])
 
-        # PMOS pair, drains facing the channel above
+        # draw the PMOS pair in its own n-well, tapped to the stage input
         p_y = y0 + levels["p_diff"]
         pa_x = centre - self.p_span / 2
         pb_x = centre + self.p_span / 2
@@ -375,16 +379,16 @@ class Stage:
         core.rect("met1", pb_x + 1.1, body_y, pb_x + 1.5, body_y + 0.33)
         self.to_trunk(core, "met1", pb_x + 1.1, body_y + 0.165, trunks[nets["WELL"]], width=0.33)
 
-        # PMOS sources to the stage output
+        # join the PMOS sources and take them to the stage output
         source_y = (mpa["bottom"][1] + mpa["bottom"][3]) / 2
         core.rect("met1", mpa["bottom"][0], mpa["bottom"][1], mpb["bottom"][2], mpa["bottom"][3])
         self.to_trunk(core, "met1", mpb["bottom"][2], source_y, trunks[nets["OUT"]])
 
-        # channel tracks
+        # assign the channel tracks
         tracks = {name: y0 + level for name, level in zip(("B", "A", "LO", "HI"), levels["tracks"])}
         drops = {"A": [], "B": [], "LO": [], "HI": []}
 
-        # drains down and up to their tracks
+        # drop the drains to their tracks
         for pin, net, downward in ((mna["top"], "A", True), (mnb["top"], "B", True),
                                    (mpa["top"], "A", False), (mpb["top"], "B", False)):
             outer_left = pin is mna["top"] or pin is mpa["top"]
@@ -394,15 +398,15 @@ class Stage:
             drops[net].append(x)
         a_x, b_x = drops["A"][0], drops["B"][0]
 
-        # cross-coupled gates
+        # cross-couple the gates
         for pin, net in ((mna["gate"], "B"), (mnb["gate"], "A"), (mpa["gate"], "B"), (mpb["gate"], "A")):
             core.wire("met1", pin[0], pin[1], pin[0], tracks[net], 0.3)
             drops[net].append(pin[0])
 
-        # island selectors and peak followers in the ring below the NMOS pair
+        # place selectors and peak followers in the ring below the NMOS pair
         small_top = y0 + levels["small_top"]
         cursor = a_x + 1.2 + PAD_OFFSET + 0.4
-        for name, fingers, width, roles, gate_net, top_net in self.smalls:
+        for fingers, width, roles, gate_net, top_net in self.smalls:
             pins = mos(core, Frame(cursor, small_top, flip_y=True), "p", fingers, width, roles,
                        "left", tie_reach=tap_y0 + TAP_WIDTH / 2 - small_top)
             gx, gy = pins["gate"]
@@ -416,7 +420,7 @@ class Stage:
         if cursor - 1.0 > b_x - 0.6:
             raise ValueError(f"{self.name}: small PMOS row overlaps the B drop")
 
-        # tracks with their vias
+        # draw the tracks with their vias
         for net, xs in drops.items():
             y = tracks[net]
             for x in xs:
@@ -433,16 +437,11 @@ class Stage:
 
         self.extent = (ring_x0, y0, ring_x1, ring_y1)
         self.track_y = tracks
-        return levels
 
     @staticmethod
     def to_trunk(core, layer, x, y, trunk_x, width=BAR):
         core.wire(layer, x, y, trunk_x, y, width)
         core.stack(trunk_x, y, layer)
-
-
-def group_height(stage):
-    return stage.height_layout()["top"]
 
 
 def main():
@@ -463,7 +462,7 @@ def main():
     print(f"iwake_pump: {args.units} units per capacitor, NMOS {args.nmos_width} um in "
           f"{n_fingers} fingers, PMOS {args.pmos_width} um in {p_fingers} fingers")
 
-    # unit MIM array, auxiliary row at the bottom and stage 1 at the top
+    # assign the units, auxiliary row at the bottom and stage 1 at the top
     margin = (PITCH - UNIT) / 2
     array_width = COLUMNS * PITCH
     array_height = rows * PITCH
@@ -477,7 +476,7 @@ def main():
     units[(0, COLUMNS // 2)] = "AX"
     units[(0, COLUMNS // 2 - 1)] = "BX"
 
-    # bottom plates, PH1 columns joined below and PH2 columns above
+    # join the PH1 columns below the array and the PH2 columns above it
     bus = 3.0
     low_bus = -margin - 1.34 - 0.2
     high_bus = array_height + margin + 1.34 + 0.2
@@ -493,29 +492,45 @@ def main():
     core.label("met3", "PH1", array_width / 2, low_bus - bus / 2)
     core.label("met3", "PH2", array_width / 2, high_bus + bus / 2)
 
-    # top plate lines, A in the lower half of a row and B in the upper half
+    # strap the top plates down each column of a stage on met4
+    # The strips run over their own units only, since a top plate wire over a unit
+    # of the other phase couples against the pumping swing.
     bar_b = array_width + 2.2
     bar_a = bar_b + 3.0
-    line_ends = {}
+    strips = {}
     for (row, column), net in units.items():
         x0 = column * PITCH + margin
         y0 = row * PITCH + margin
         core.rect("capm", x0, y0, x0 + UNIT, y0 + UNIT)
-        half = 0 if net.startswith("A") else 1
-        centre = y0 + (1 + 2 * half) * UNIT / 4
-        for vy in (centre - 1.0, centre, centre + 1.0):
-            for vx in frange(x0 + 0.6, x0 + UNIT - 0.6, 1.2):
+        centre = x0 + UNIT / 2
+        for vx in (centre - 1.0, centre, centre + 1.0):
+            for vy in frange(y0 + 0.6, y0 + UNIT - 0.6, 1.2):
                 core.cut("via3", vx, vy, 0.2)
-        line_ends.setdefault((row, half), net)
-    line_boxes = {}
-    for (row, half), net in line_ends.items():
-        centre = row * PITCH + margin + (1 + 2 * half) * UNIT / 4
-        y0, y1 = centre - LINE / 2, centre + LINE / 2
-        end = bar_a if net.startswith("A") else bar_b
-        core.rect("met4", 0.0, y0, end + 0.9, y1)
-        line_boxes.setdefault(net, []).append((y0, y1))
+        low, high = strips.get((net, column), (y0, y0 + UNIT))
+        strips[(net, column)] = (min(low, y0), max(high, y0 + UNIT))
+    collectors = {}
+    for (net, column), (low, high) in strips.items():
+        centre = column * PITCH + PITCH / 2
+        core.rect("met4", centre - STRIP / 2, low, centre + STRIP / 2, high)
+        span = collectors.setdefault(net, [low, high, []])
+        span[0], span[1] = min(span[0], low), max(span[1], high)
+        span[2].append(centre)
 
-    # stage switch groups beside the array
+    # collect each net's strips on met5 and take it to its bar
+    collector_y = {}
+    for net, (low, high, columns) in collectors.items():
+        y = (low + high) / 2 + (-3.0 if net.startswith("A") else 3.0)
+        end = bar_a if net.startswith("A") else bar_b
+        core.rect("met5", min(columns) - 0.8, y - 0.8, end + 0.8, y + 0.8)
+        for x in columns + [end]:
+            core.cut("via4", x, y, 0.8)
+        core.cut("met4", end, y, 1.4)
+        for dx in (-0.3, 0.3):
+            for dy in (-0.3, 0.3):
+                core.cut("via3", end + dx, y + dy, 0.2)
+        collector_y[net] = y
+
+    # place the switch groups beside their rows
     group_x = bar_a + 2.5
     nets_of = {
         1: {"IN": "VIN", "OUT": "V1", "WELL": "VIN", "LO": "VIN", "HI": "V1", "PW": "PW1"},
@@ -525,7 +540,6 @@ def main():
     }
     groups = []
     for stage in (1, 2, 3):
-        fingers_n, fingers_p = n_fingers, p_fingers
         groups.append((str(stage), Stage(f"stage{stage}", args.nmos_width / n_fingers, n_fingers,
                                          args.pmos_width / p_fingers, p_fingers, nets_of[stage])))
     groups.append(("X", Stage("aux", 8.0, 2, 8.0, 4, nets_of["X"])))
@@ -552,27 +566,21 @@ def main():
         for net in set(stage.nets[key] for key in ("IN", "OUT", "WELL", "LO", "HI")):
             trunk_span[net] += [stage.extent[1], stage.extent[3]]
 
-        # top plate bars from the array lines down to the channel
+        # drop each top plate bar to its channel track
         for side, bar_x in (("A", bar_a), ("B", bar_b)):
             net = side + suffix
-            spans = line_boxes[net]
             track = stage.track_y[side]
-            low = min([track - 0.5] + [span[0] for span in spans])
-            high = max([track + 0.5] + [span[1] for span in spans])
-            core.rect("met3", bar_x - 0.75, low, bar_x + 0.75, high)
-            for span in spans:
-                for vy in frange(span[0] + 0.3, span[1] - 0.3, 0.6):
-                    core.cut("via3", bar_x - 0.3, vy, 0.2)
-                    core.cut("via3", bar_x + 0.3, vy, 0.2)
-            core.label("met3", net, bar_x, (spans[0][0] + spans[0][1]) / 2)
+            y = collector_y.get(net, track)
+            core.rect("met3", bar_x - 0.75, min(y, track) - 0.7, bar_x + 0.75, max(y, track) + 0.7)
+            core.label("met3", net, bar_x, track)
 
-    # vertical trunks of the pumped nodes
+    # run the pumped nodes on vertical trunks
     for name, x in trunks.items():
         low, high = min(trunk_span[name]), max(trunk_span[name])
         core.rect("met3", x - 0.5, low, x + 0.5, high)
         core.label("met3", name, x, (low + high) / 2)
 
-    # substrate tap ring
+    # surround the core with the substrate tap ring
     left = -4.0
     bottom = min(low_bus - bus, min(extent[1] for extent in extents)) - 4.0
     right = max(trunks.values()) + 4.0

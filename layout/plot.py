@@ -1,7 +1,4 @@
 # IWAKE pump core picture
-#
-# Generated picture: doc/iwake_pump_layout.png is written by this script from the
-# drawn GDS and is not edited by hand.
 
 import argparse
 import os
@@ -10,7 +7,8 @@ import klayout.lay as lay
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Render the drawn pump core to a PNG.")
+    parser = argparse.ArgumentParser(
+        description="Generate doc/iwake_pump_layout.png from the drawn pump core.")
     parser.add_argument("--gds", default="build/layout/iwake_pump.gds")
     parser.add_argument("--out", default="doc/iwake_pump_layout.png")
     parser.add_argument("--width", type=int, default=900)
@@ -25,7 +23,8 @@ def main():
     view.zoom_fit()
 
     # render with the core's aspect ratio on a white background
-    box = view.box()
+    # The PNG is generated here from the GDS, so it is regenerated rather than edited.
+    box = view.cellview(0).cell.dbbox()
     height = int(args.width * box.height() / box.width())
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

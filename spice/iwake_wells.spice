@@ -1,7 +1,7 @@
 * IWAKE pump well devices
 .subckt iwake_wells VSS VLO VHI A B PW NW SLO SHI
-+ island_area=588 island_perimeter=106 nplus_area=46.4 nplus_low_area=92.8
-+ pplus_area=46.4 pplus_high_area=92.8 nwell_area=487 nwell_perimeter=98
++ island_area=633.5 island_perimeter=106.8 nplus_area=46.4 nplus_low_area=92.8
++ pplus_area=46.4 pplus_high_area=92.8 nwell_area=389.3 nwell_perimeter=92.3
 + selector_low_area=0.58 selector_high_area=2.32 follower_area=0.58
 
 * deep n-well island to substrate
