@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: sim test pytest signoff devices sweep layout clean
+.PHONY: sim test pytest signoff devices sweep crossings layout clean
 
 # install Python packages once
 $(SETUP): requirements.txt
@@ -47,6 +47,10 @@ devices: $(SETUP)
 # pump sizing sweep at ss_cold, outside CI
 sweep: $(SETUP)
 	$(PYTHON) benches/sweep/sweep.py
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: $(SETUP) layout
+	$(PYTHON) benches/crossings/crossings.py
 
 clean:
 	rm -rf build
