@@ -51,7 +51,9 @@ vrippled drive_rippled drive_base pwl(0 0 {ripple_top} 0.6 {ripple_down} 0.6 {ri
 vripple drive_sine drive_rippled sin(0 {ripple/2} 2meg {delay_ripple})
 
 * third run, a collapse from 0.8 V to 0.4 V in 1 us once READY is high
-vfall drive drive_sine pwl(0 0 10u 0.8 210u 0.8 211u 0.4 260u 0.4) td={delay_fall}
+* The hold lasts 1 ms, because at ss_cold the taps take hundreds of microseconds to
+* settle after the 0.08 V/us rise.
+vfall drive drive_sine pwl(0 0 10u 0.8 1m 0.8 1.001m 0.4 1.06m 0.4) td={delay_fall}
 rdrive drive VOUT 1k
 
 * mark the segments for the post script
@@ -89,7 +91,7 @@ wrdata ripple.txt v(VOUT) v(READY)
 * rerun with the collapse
 alterparam run=3
 reset
-tran 20n 260u 0 20n
+tran 20n 1.06m 0 200n
 wrdata collapse.txt v(VOUT) v(READY)
 .endc
 .end

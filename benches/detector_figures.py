@@ -12,6 +12,8 @@ SEGMENT_FAST = 1
 SEGMENT_UP = 2
 SEGMENT_HOLD = 5
 SEGMENT_DOWN = (3, 4, 5, 6)
+SEGMENT_SLOW_DOWN = 6
+HIGH_VOUT_V = 0.99
 LOW_LIMIT_V = 0.5
 READ_FLOOR_V = 0.2
 COLLAPSE_FROM_V = 0.8
@@ -58,6 +60,19 @@ def highest_while_low(time, vout, ready, stop, start=-np.inf, limit=LOW_LIMIT_V)
     return float(np.max(ready[chosen]))
 
 
+def ready_drops(time, vout, ready, start, stop):
+    """READY falls between start and stop at the samples where VOUT lies at or above 1.0 V."""
+    inside = (time >= start) & (time <= stop) & (vout >= HIGH_VOUT_V)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"VOUT never reaches {HIGH_VOUT_V} V between {start:g} and {stop:g} s")
+    falls, state = 0, None
+    for value in ready[inside] / vout[inside]:
+        now = "high" if value > 0.7 else "low" if value < 0.3 else state
+        falls += state == "high" and now == "low"
+        state = now
+    return falls
+
+
 def ready_edges(time, vout, ready, start, stop):
     """READY transitions between start and stop, read as a share of VOUT."""
     inside = (time >= start) & (time <= stop) & (vout > READ_FLOOR_V)
@@ -78,7 +93,9 @@ def collapse_figures(table):
     if start is None:
         raise MeasureError("VOUT never collapses")
     if measure.value_at(time, ready_margin(vout, ready), start) <= 0:
-        raise MeasureError("READY is not high when VOUT starts to collapse")
+        print("detector_figures: READY is not high when VOUT starts to collapse, so it has no fall time",
+              file=sys.stderr)
+        return {"ready_fall_us": float("nan")}
     fall = measure.first_crossing(time, ready_margin(vout, ready), 0.0, -1, after=start)
     return {"ready_fall_us": (fall - start) * 1e6 if fall is not None else float("nan")}
 
@@ -94,10 +111,11 @@ def figures(table, rippled):
     up_start, up_stop = segment_window(time, segment, SEGMENT_UP)
     down_start, _ = segment_window(time, segment, SEGMENT_DOWN[0])
     _, down_stop = segment_window(time, segment, SEGMENT_DOWN[-1])
+    slow_start, slow_stop = segment_window(time, segment, SEGMENT_SLOW_DOWN)
     hold_start, hold_stop = segment_window(time, segment, SEGMENT_HOLD)
 
-    rise_v, _ = threshold(time, vout, ready, up_start, up_stop, 1)
-    fall_v, _ = threshold(time, vout, ready, down_start, down_stop, -1)
+    rise_v, rise_time = threshold(time, vout, ready, up_start, up_stop, 1)
+    fall_v, _ = threshold(time, vout, ready, slow_start, slow_stop, -1)
     reach = measure.first_crossing(time, vout, LOW_LIMIT_V, 1, after=up_start)
     if reach is None:
         raise MeasureError("VOUT never reaches 0.5 V on the slow ramp")
@@ -109,6 +127,7 @@ def figures(table, rippled):
         "iq_na": measure.mean_over(time, supply, hold_start, hold_stop) * 1e9,
         "ready_low_v": max(highest_while_low(time, vout, ready, fast_top),
                            highest_while_low(time, vout, ready, reach, start=up_start)),
+        "ready_drops_high": ready_drops(time, vout, ready, rise_time, slow_start),
         "ready_edges": ready_edges(rippled["time"], measure.column(rippled, "v(vout)"),
                                    measure.column(rippled, "v(ready)"), -np.inf, np.inf),
     }

@@ -27,51 +27,83 @@ xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xdivider_cap4 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * mirror reference current
-xreference1 reference_1 MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ long stack keeps the leakage floor at ff_hot low
-xreference2 reference_2 MIRROR reference_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference3 reference_3 MIRROR reference_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference4 reference_4 MIRROR reference_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference5 reference_5 MIRROR reference_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference6 reference_6 MIRROR reference_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference7 reference_7 MIRROR reference_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference8 reference_8 MIRROR reference_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference9 reference_9 MIRROR reference_8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference10 reference_10 MIRROR reference_9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference11 reference_11 MIRROR reference_10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference12 reference_12 MIRROR reference_11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference13 reference_13 MIRROR reference_12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference14 reference_14 MIRROR reference_13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference15 reference_15 MIRROR reference_14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xreference16 MIRROR MIRROR reference_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xreference1 reference_1 MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ long stack of wide devices, for matching and a low leakage floor at ff_hot
+xreference2 reference_2 MIRROR reference_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference3 reference_3 MIRROR reference_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference4 reference_4 MIRROR reference_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference5 reference_5 MIRROR reference_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference6 reference_6 MIRROR reference_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference7 reference_7 MIRROR reference_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference8 reference_8 MIRROR reference_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference9 reference_9 MIRROR reference_8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference10 reference_10 MIRROR reference_9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference11 reference_11 MIRROR reference_10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference12 reference_12 MIRROR reference_11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference13 reference_13 MIRROR reference_12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference14 reference_14 MIRROR reference_13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference15 reference_15 MIRROR reference_14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference16 reference_16 MIRROR reference_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference17 reference_17 MIRROR reference_16 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference18 reference_18 MIRROR reference_17 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference19 reference_19 MIRROR reference_18 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference20 reference_20 MIRROR reference_19 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference21 reference_21 MIRROR reference_20 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference22 reference_22 MIRROR reference_21 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference23 reference_23 MIRROR reference_22 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference24 reference_24 MIRROR reference_23 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference25 reference_25 MIRROR reference_24 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference26 reference_26 MIRROR reference_25 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference27 reference_27 MIRROR reference_26 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference28 reference_28 MIRROR reference_27 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference29 reference_29 MIRROR reference_28 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference30 reference_30 MIRROR reference_29 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference31 reference_31 MIRROR reference_30 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xreference32 MIRROR MIRROR reference_31 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * copy into sense node
-xcopy1 copy_1 MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2 $ equal to the reference stack
-xcopy2 copy_2 MIRROR copy_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy3 copy_3 MIRROR copy_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy4 copy_4 MIRROR copy_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy5 copy_5 MIRROR copy_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy6 copy_6 MIRROR copy_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy7 copy_7 MIRROR copy_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy8 copy_8 MIRROR copy_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy9 copy_9 MIRROR copy_8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy10 copy_10 MIRROR copy_9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy11 copy_11 MIRROR copy_10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy12 copy_12 MIRROR copy_11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy13 copy_13 MIRROR copy_12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy14 copy_14 MIRROR copy_13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy15 copy_15 MIRROR copy_14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
-xcopy16 SENSE MIRROR copy_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+xcopy1 copy_1 MIRROR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ equal to the reference stack
+xcopy2 copy_2 MIRROR copy_1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy3 copy_3 MIRROR copy_2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy4 copy_4 MIRROR copy_3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy5 copy_5 MIRROR copy_4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy6 copy_6 MIRROR copy_5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy7 copy_7 MIRROR copy_6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy8 copy_8 MIRROR copy_7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy9 copy_9 MIRROR copy_8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy10 copy_10 MIRROR copy_9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy11 copy_11 MIRROR copy_10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy12 copy_12 MIRROR copy_11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy13 copy_13 MIRROR copy_12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy14 copy_14 MIRROR copy_13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy15 copy_15 MIRROR copy_14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy16 copy_16 MIRROR copy_15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy17 copy_17 MIRROR copy_16 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy18 copy_18 MIRROR copy_17 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy19 copy_19 MIRROR copy_18 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy20 copy_20 MIRROR copy_19 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy21 copy_21 MIRROR copy_20 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy22 copy_22 MIRROR copy_21 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy23 copy_23 MIRROR copy_22 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy24 copy_24 MIRROR copy_23 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy25 copy_25 MIRROR copy_24 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy26 copy_26 MIRROR copy_25 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy27 copy_27 MIRROR copy_26 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy28 copy_28 MIRROR copy_27 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy29 copy_29 MIRROR copy_28 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy30 copy_30 MIRROR copy_29 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy31 copy_31 MIRROR copy_30 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xcopy32 SENSE MIRROR copy_31 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * sink reference from upper tap
-xupper1 MIRROR TAP2 upper_1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ stacked for matching at a small current
-xupper2 upper_1 TAP2 upper_2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xupper3 upper_2 TAP2 upper_3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xupper4 upper_3 TAP2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xupper1 MIRROR TAP2 upper_1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 $ stacked for matching at a small current
+xupper2 upper_1 TAP2 upper_2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
+xupper3 upper_2 TAP2 upper_3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
+xupper4 upper_3 TAP2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
 
 * sink sense from lower tap
 xcascode SENSE TAP3 LOWER VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ keeps the wide sinks off the sense node
-xlower_a1 LOWER TAP1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=62 l=0.35 nf=6 ad=17.98 as=17.98 pd=65.48 ps=65.48 $ ratio to upper sets the falling threshold
-xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=51 l=0.35 nf=8 ad=14.79 as=14.79 pd=55.64 ps=55.64 $ with lower_a sets the rising threshold
+xlower_a1 LOWER TAP1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=204 l=0.35 nf=20 ad=59.16 as=59.16 pd=215.6 ps=236 $ ratio to upper sets the falling threshold
+xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=172 l=0.35 nf=18 ad=49.88 as=49.88 pd=182.4 ps=201.6 $ with lower_a sets the rising threshold
 xlower_switch LOWER_SWITCH HOLD TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ opens once READY is high
 
 * limit pair current

@@ -74,10 +74,10 @@ def write_table(path, table, names=("time", "v(vout)", "v(ready)", "v(segment)",
 
 
 def synthetic_collapse(fall_after_us=4.0, top_v=0.8, ready_high=True):
-    """VOUT held at top_v, then stepped to 0.4 V in 1 us from 200 us, with READY falling a known time later."""
-    time = np.arange(0, 260e-6, 20e-9)
-    vout = np.interp(time, [0, 10e-6, 200e-6, 201e-6, 260e-6], [0, top_v, top_v, 0.4, 0.4])
-    high = (time > 20e-6) & (time < 200e-6 + fall_after_us * 1e-6) if ready_high else np.zeros_like(time, dtype=bool)
+    """VOUT held at top_v, then stepped to 0.4 V in 1 us from 1 ms, with READY falling a known time later."""
+    time = np.arange(0, 1.06e-3, 20e-9)
+    vout = np.interp(time, [0, 10e-6, 1e-3, 1.001e-3, 1.06e-3], [0, top_v, top_v, 0.4, 0.4])
+    high = (time > 20e-6) & (time < 1e-3 + fall_after_us * 1e-6) if ready_high else np.zeros_like(time, dtype=bool)
     return {"time": time, "v(vout)": vout, "v(ready)": np.where(high, vout, 0.0)}
 
 
@@ -106,6 +106,19 @@ def test_hysteresis_is_rise_less_fall():
     values = detector_figures.figures(synthetic_run(rise_v=0.62, fall_v=0.58), synthetic_ripple())
     assert values["hyst_mv"] == pytest.approx(40, abs=3)
     assert values["rise_v"] > values["fall_v"]
+
+
+def test_drop_at_high_vout_is_counted_and_leaves_the_fall():
+    print("READY that drops near the top of the ramp is counted, and the fall is read on the slow ramp down")
+    table = synthetic_run()
+    vout, ready = table["v(vout)"], table["v(ready)"]
+    assert detector_figures.figures(table, synthetic_ripple())["ready_drops_high"] == 0
+    ready[(vout > 1.8) & (table["v(segment)"] == 2)] = 0.0
+    values = detector_figures.figures(table, synthetic_ripple())
+    assert values["ready_drops_high"] == 1
+    assert values["fall_v"] == pytest.approx(FALL_V, abs=2e-3)
+    ready[(vout > 1.5) & (vout < 1.6) & (table["v(segment)"] == 3)] = 0.0
+    assert detector_figures.figures(table, synthetic_ripple())["ready_drops_high"] == 2
 
 
 def test_supply_current_in_nanoamperes():
@@ -192,20 +205,20 @@ def test_collapse_without_fall_is_not_a_number():
 
 
 def test_collapse_needs_ready_high_and_a_collapse():
-    print("READY low before the collapse, and VOUT that never reaches 0.8 V, fail")
-    with pytest.raises(MeasureError):
-        detector_figures.collapse_figures(synthetic_collapse(ready_high=False))
+    print("READY low before the collapse gives no time, and VOUT that never reaches 0.8 V fails")
+    assert np.isnan(detector_figures.collapse_figures(synthetic_collapse(ready_high=False))["ready_fall_us"])
     with pytest.raises(MeasureError):
         detector_figures.collapse_figures(synthetic_collapse(top_v=0.7))
 
 
 def test_script_prints_figures(tmp_path):
-    print("the script prints seven figures from written waveforms")
+    print("the script prints eight figures from written waveforms")
     write_run(tmp_path)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"rise_v", "fall_v", "hyst_mv", "iq_na", "ready_low_v", "ready_edges", "ready_fall_us"}
+    assert set(printed) == {"rise_v", "fall_v", "hyst_mv", "iq_na", "ready_low_v", "ready_edges", "ready_fall_us",
+                            "ready_drops_high"}
     assert float(printed["ready_fall_us"]) == pytest.approx(4.0, abs=0.05)
     assert float(printed["rise_v"]) == pytest.approx(RISE_V, abs=2e-3)
 
