@@ -217,3 +217,75 @@ into READY at ff_hot at low VOUT (0.14 and 0.12 V). An NMOS from the hold node t
 VSS gated by READY locked READY high at ss_cold. A shorter pull-up stack raised
 READY at ff_hot to 0.072 V on the slow ramp, and a wider pull-down loaded the hold
 node and made the restart worse. None was kept.
+
+Restart and disable
+-------------------
+
+A switch that held V2 at VSS with EN low cleared the restart, but raised the
+disabled input current at ff_hot and VIN 0.5 V from 0.42 to 1.07 uA, because the
+first two stages then leak from VIN into a grounded V2. A second switch in series,
+gated by VOUT, stopped that leak but opened before V2 had fallen below 0.93 V at
+ss_cold. The second device is now a diode, so V2 stops near one threshold (0.23 V
+at ss_cold) and the disabled input current is 0.49 uA.
+
+With V2 cleared, READY still rose to 0.14 V on a restart at ss_cold, because the
+detector kept 0.085 V on READY after the discharge. READY is now held low by the
+discharge driver while EN is low, and the restart peak fell to 0.033 V.
+
+Pump core layout
+----------------
+
+The first drawing ran wide metal-4 lines across whole rows of the MIM array, over
+units of the other phase. That coupled about 380 fF from each top plate to the
+other phase, and the forward-body-bias gain on the extraction fell to 0.37 against
+1.76 on the schematic. Narrower lines gave 1.07. Each stage's units in a column are
+now joined by a 3 um strip over those units only, with the strips of a net joined
+in metal 5, and the gain on the extraction is 1.47.
+
+Clock path
+----------
+
+A buffer tapered from a small input stage lost its pulses at ss_cold in every one
+of 22 variants (fan-out 1.3 to 3, drivers up to 4000 um, with and without
+non-overlap and keepers). The NMOS there gives 10.6 nA/um at a gate drive of
+0.35 V with forward body bias, so a fan-out-of-one edge takes 43 to 52 ns and each
+stage of a chain shortens the pulse. Where one chain survived, the other did not,
+and the tt input current reached 47 uA.
+
+A divide-by-two from VIN did not toggle reliably at ss_cold in 16 variants
+(single-ended and differential latches, keepers, larger clock drivers). In
+isolation the best latch divided correctly at 2 MHz only with clock edges under
+about 100 ns, which the CLK input stage cannot give within its 0.2 uA.
+
+An honest input stage in front of the present buffer worked at every corner but
+needed a ten-stage taper at a fan-out of 1.5 to survive ss_cold. Its gates cost
+46.8 uA at tt, which breaks iin_2ua, and it gave only 0.316 uA into 0.75 V at
+ss_cold against 0.544 uA with CLK driving the splitter directly.
+
+READY detector, fourth pass
+---------------------------
+
+A collapse of VOUT from 0.8 to 0.4 V did not bring READY down within 260 us at tt
+or ss_cold. After the collapse the cascode's gate tap falls below the node under it,
+so the cascode is off until the wide sinks' drain has discharged through the tail
+limit, and the hold node's 0.29 pF coupling capacitor pulls the hold node below VSS.
+At ss_cold the sinks are gated by taps near 0.1 V and carry picoamperes, so
+within the 100 nA budget at ff_hot no sizing of this detector reaches 10 us there.
+
+Mirror stacks four times wider cut the rising threshold's spread, but their leakage
+floor at ff_hot and tt held the sense node up once READY was high, and 3 of 10 tt
+mismatch samples never fell on the slow ramp. Stacks twice as long and twice as
+wide give the same matching area with the old leakage.
+
+An off PMOS stack from VOUT to the sense node, meant to lower the rising threshold
+at ff_hot only, moved it by 12 mV and stopped READY from falling at tt. It was
+removed.
+
+The collapse run first rose to 0.8 V at 1 V/us and held for 200 us, and 2 of 30
+ss_cold mismatch samples had not raised READY by then, because the taps settle for
+hundreds of microseconds after such an edge. The hold is now 1 ms.
+
+At ff_hot READY dropped near the top of the detector bench's ramp, above about
+1.75 V, and rose again below 1.63 V. The falling threshold read that drop and gave a
+hysteresis of -1067 mV. The falling threshold is now read on the slow ramp down, and
+the drop is counted by its own row, ready_drops_high.

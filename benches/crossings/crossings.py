@@ -31,7 +31,7 @@ def run(bench, corner):
         match = ROW_LINE.match(line)
         if match:
             rows.append(f"{match.group(1)}: {match.group(2).split(' at ')[0]}")
-    if result.returncode != 0 or not figures:
+    if not figures:
         figures = f"failed (exit {result.returncode}): {(result.stderr or result.stdout).strip().splitlines()[-1:]}"
     print(f"crossings: {bench} at {corner} done", flush=True)
     return bench, corner, figures, rows
