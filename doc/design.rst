@@ -480,6 +480,54 @@ stiff phases against 0.522 uA). The row therefore needs both a buffer that keeps
 edges near 50 ns into 73 to 97 pF per phase and a core of about 0.08 to 0.09 mm2.
 The largest load that the pump holds at 0.75 V at ss_cold is about 0.54 uA.
 
+Drawn pump core
+---------------
+
+layout/iwake_pump.py draws the pump core with klayout.db and writes
+build/layout/iwake_pump.gds (``make layout``). It takes the unit count and the NMOS
+and PMOS widths as options, so the drawing follows the netlist's sizes. The 98 MIM
+units (22.4 um squares at a 24 um pitch) form an array of eight columns. A units on
+PH1 take the even columns and B units on PH2 the odd ones, so every row alternates A
+and B and the array mirrors A onto B about its centre. Stage 1 takes the top rows,
+then stage 2 and stage 3, and the auxiliary pair sits in the bottom row. PH1's bus
+runs below the array and PH2's above it, and the extraction gives them 404 and
+402 fF to VSS. Each stage's units in a column are joined by a 3 um metal-4 strip
+over those units only, and the strips of a net by metal 5, because a top plate that
+crosses units of the other phase couples to that phase.
+
+The switch groups sit beside the array in stage order, each NMOS island above its
+PMOS pair with the A and B devices mirrored. Each island is a deep n-well with its
+n-well ring and p-taps, all on the stage's PW net, and the island's selectors and
+peak followers sit in that ring. A p-tap ring labelled VSS surrounds the core, and
+every port is labelled on metal.
+
+.. list-table:: Drawn pump core (signoff run signoff/iwake_pump.toml, extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - core size
+     - 263.5 x 330.7 um, 0.087 mm2
+   * - MIM area
+     - 0.049 mm2
+   * - island of stages 1 to 3, area and perimeter
+     - 633.5 um2, 106.8 um
+   * - PMOS n-well of stages 1 to 3, area and perimeter
+     - 389.3 um2, 92.3 um
+   * - auxiliary island and n-well
+     - 425.5 um2 and 116.0 um2
+   * - wiring capacitance
+     - 3126 fF
+   * - gain of forward body bias at ss_cold, VOUT 0.6 V
+     - 1.47 (1.76 on the schematic)
+
+iwake_wells takes the drawn island and n-well areas. The extraction also gives each
+island's deep n-well area capacitance to VSS (about 82 fF), which the ps2dn diode in
+iwake_wells carries again, so that capacitance is counted twice. The wiring on the top plates and 36 fF of
+coupling from A to B in each stage cost the drawn core about 13% of the schematic's
+current at ss_cold (0.512 against 0.587 uA into 0.6 V on the fbb bench). doc/iwake_pump_layout.png is drawn from the GDS by
+layout/plot.py.
+
 Clock buffer
 ------------
 
@@ -544,6 +592,86 @@ sized for the current, because the typical VIN current is a limit of the
 specification and the phase edge is a budget of the plan. The edge of 60 ns is
 therefore not met, and stands in signoff/pending.
 
+Clock path comparison
+---------------------
+
+The pump at ss_cold is limited by its phases. With stiff phases (a step through 100
+to 600 ohm) the 16-unit pump gives 1.00 to 1.11 uA into VOUT held at 0.75 V, 20 units
+with 200/100 um switches 1.27 to 1.44 uA, and 24 units with 240/160 um switches 1.49
+to 1.73 uA. The present buffer gives 0.544 uA, because its NMOS pull-downs have only
+VIN of gate drive. At ss_cold with forward body bias the NMOS gives 10.6, 134, 1254
+and 11422 nA/um at gate voltages of 0.35, 0.45, 0.55 and 0.70 V, so gate drive, not
+width, is the limit. The present buffer also takes 7.7 uA from the bench's CLK
+source at tt and up to 7.7 uA from EN at ff_hot, which in the product would have to
+come from the small gates that drive those pins.
+
+Five clock paths were built and compared with benches/sweep/clock.py, which runs the
+clock buffer, pump and wells with VOUT held at 0.75 V at ss_cold and at 1.0 V at tt,
+and with EN low at ff_hot. Each figure is from the schematic, with the pump's
+wire-load estimates. The drawn pump's extraction gives about 13% less current at
+ss_cold than this schematic.
+
+.. list-table:: Best candidate of each clock path (schematic, benches/sweep/clock.py)
+   :header-rows: 1
+
+   * - Clock path
+     - Variants
+     - ss_cold into 0.75 V (uA)
+     - tt input in all (uA)
+     - CLK at tt (uA)
+     - ff_hot EN low, VIN (uA)
+   * - present buffer, 16 units
+     - 1
+     - 0.544
+     - 31.4
+     - 7.66
+     - 0.418
+   * - tapered buffer from a small input stage, 20 units
+     - 22
+     - -0.020
+     - 47.3
+     - 0.203
+     - 1.27
+   * - divide-by-two to a 1 MHz pump, 24 units
+     - 21
+     - 0.742 (divides by 4 to 5)
+     - 25.0
+     - 0.079
+     - 0.736
+   * - driver segments enabled by a VOUT detector, 24 units
+     - 29
+     - -0.001
+     - 23.9
+     - 0.101
+     - 0.651
+   * - honest input stages in front of the present buffer, 16 units
+     - 38
+     - 0.316
+     - 46.8
+     - 0.097
+     - 0.581
+   * - bootstrapped gate drive from a rail made inside the buffer, 24 units
+     - 45
+     - -0.001
+     - 24.8
+     - 0.130
+     - 0.661
+
+Every chain of stages powered from VIN lost its pulses at ss_cold unless it grew by
+no more than about 1.5 times a stage, and such a chain costs about twice the gate it
+drives at tt. The divide-by-two did not toggle reliably at 0.35 V at ss_cold, and
+the segment chains died within the buffer although a lone chain of the same sizes
+ran. The bootstrapped buffer worked once it had its rail. With an
+ideal rail of -0.35 V on its pull-up gates it gave 1.49 uA at ss_cold and 4.2 uA
+into 1.0 V at tt. But the drivers need about 0.85 pC of boosted gate charge each
+period, about what one pump stage moves, and a rail generator whose own switches
+see only VIN of gate drive could not hold the rail at ss_cold, from 1 pF up to
+20 pF. The honest front end is the only candidate that works at every corner, but
+it breaks iin_2ua (46.8 uA at tt) and gives less current at ss_cold than the present
+buffer. The present buffer is therefore kept, with rows clk_in, en_in, clk_off and
+en_off listed in signoff/pending. The variants were run in the build folder and are
+not part of the project, and the figures above are copied from their tables.
+
 Clamp
 -----
 
@@ -588,6 +716,14 @@ An inverter on EN, powered from VIN, drives the gate of a 150 um NMOS from VOUT 
 VSS in its own deep n-well. The switch's p-well is fed from its gate through a 4 um
 NMOS gated by VOUT, so it gets forward body bias only while VOUT is charged and draws
 nothing from VIN once VOUT is down. A 10 um NMOS on EN clears the body as EN rises.
+
+The same gate also pulls V2 down through a 100 um switch and a 100 um diode-connected
+NMOS, so the pump's inner stages do not keep their charge for milliseconds at
+ss_cold and throw VOUT up on a restart. The diode leaves V2 near one threshold
+(0.23 V after 50 us at ss_cold, VIN 0.5 V), because a grounded V2 would let the
+first two stages leak about 0.6 uA from VIN at ff_hot. A 4 um NMOS on the gate holds
+READY low while EN is low, because the detector otherwise keeps about 0.08 V on
+READY after a fast discharge.
 
 .. list-table:: Discharge switch alone, schematic (benches/discharge.sp)
    :header-rows: 1
