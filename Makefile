@@ -22,8 +22,11 @@ build/layout/iwake_pump.gds: layout/iwake_pump.py
 	$(KLAYOUT_PYTHON) layout/iwake_pump.py --out $@
 
 # start-up bench at the typical corner
+# The rows' verdicts belong to make test, so this target fails only when the bench
+# prints no figures for its main point.
 sim: $(SETUP) layout
-	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35 --at iload=1e-6
+	signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.35 --at iload=1e-6 | tee build/sim.log
+	grep -q '^startup tt iload=1e-06 vdd=0.35: vout_v=' build/sim.log
 
 # unit tests, then every sign-off configuration, then the open items
 test: $(SETUP) layout
