@@ -717,13 +717,14 @@ VSS in its own deep n-well. The switch's p-well is fed from its gate through a 4
 NMOS gated by VOUT, so it gets forward body bias only while VOUT is charged and draws
 nothing from VIN once VOUT is down. A 10 um NMOS on EN clears the body as EN rises.
 
-The same gate also pulls V2 down through a 100 um switch and a 100 um diode-connected
-NMOS, so the pump's inner stages do not keep their charge for milliseconds at
-ss_cold and throw VOUT up on a restart. The diode leaves V2 near one threshold
+The same gate also pulls V2 down through a 100 um switch and a 100 um NMOS gated by V2
+itself, so the pump's inner stages do not keep their charge for milliseconds at
+ss_cold and throw VOUT up on a restart. That NMOS leaves V2 near one threshold
 (0.23 V after 50 us at ss_cold, VIN 0.5 V), because a grounded V2 would let the
-first two stages leak about 0.6 uA from VIN at ff_hot. A 4 um NMOS on the gate holds
-READY low while EN is low, because the detector otherwise keeps about 0.08 V on
-READY after a fast discharge.
+first two stages leak about 0.6 uA from VIN at ff_hot. A 4 um NMOS on the gate clears
+READY while EN is low, because the detector otherwise keeps about 0.08 V on READY
+after a fast discharge. At ss_cold it loses to the detector's pull-up until VOUT
+has fallen below about 0.5 V, so READY follows VOUT down first.
 
 .. list-table:: Discharge switch alone, schematic (benches/discharge.sp)
    :header-rows: 1
@@ -754,19 +755,19 @@ READY detector
 
 The detector runs from VOUT alone. A divider of four equal elements, each four
 4 um NMOS diodes in series, gives three taps at about 0.11, 0.31 and 0.60 of VOUT.
-A reference sink gated by the middle tap feeds a mirror of two long stacks of
-minimum PMOS into the sense node, which two sinks gated by the lower tap pull down
-through a cascode. Both sinks run in weak inversion at the trip, so the NMOS
-threshold cancels in their current ratio, and the PMOS enters only as the mirror.
-Once READY is high, one of the two sinks is switched off, which sets the
-hysteresis, and a tail limit caps the pair's current, which keeps the standing
-current at 1.0 V under 100 nA. MIMs across the divider elements, sized to the
-division, keep the taps right on fast edges. READY's output stage is a stack of
-eight minimum PMOS against a 32 um NMOS, so that a leaking pull-up cannot lift
-READY while VOUT is low, and a 50 fF MIM on READY divides down the coupling of a
-fast VOUT edge.
+A reference sink gated by the middle tap (four 40 um NMOS in series) feeds a mirror
+of two stacks of 32 PMOS of 0.84 um into the sense node, which two sinks gated by
+the lower tap (204 and 172 um) pull down through a cascode. Both sinks run in weak
+inversion at the trip, so the NMOS threshold cancels in their current ratio, and
+the PMOS enters only as the mirror. Once READY is high, the 172 um sink is switched
+off, which sets the hysteresis, and a 48 um tail limit caps the pair's current,
+which keeps the standing current at 1.0 V under 100 nA. MIMs across the divider
+elements, sized to the division with the sinks' gates as load, keep the taps right
+on fast edges. READY's output stage is a stack of eight minimum PMOS against a
+32 um NMOS, so that a leaking pull-up cannot lift READY while VOUT is low, and a
+50 fF MIM on READY divides down the coupling of a fast VOUT edge.
 
-.. list-table:: READY detector alone, schematic (detector bench in signoff run)
+.. list-table:: READY detector alone, schematic (detector bench in signoff run signoff/iwake.toml)
    :header-rows: 1
 
    * - Figure
@@ -774,38 +775,155 @@ fast VOUT edge.
      - ss_cold
      - ff_hot
    * - rising threshold (V)
-     - 0.609
-     - 0.618
-     - 0.686
-   * - falling threshold (V)
-     - 0.500
-     - 0.544
-     - 0.438
+     - @RR_TT@
+     - @RR_SS@
+     - @RR_FF@
+   * - falling threshold, slow ramp (V)
+     - @RF_TT@
+     - @RF_SS@
+     - @RF_FF@
    * - hysteresis (mV)
-     - 108.8
-     - 74.1
-     - 247.4
+     - @RH_TT@
+     - @RH_SS@
+     - @RH_FF@
    * - supply current at VOUT 1.0 V (nA)
-     - 5.2
-     - 0.45
-     - 87.5
+     - @IQ_TT@
+     - @IQ_SS@
+     - @IQ_FF@
    * - highest READY below VOUT 0.5 V (V)
-     - 0.027
-     - 0.036
-     - 0.048
+     - @RL_TT@
+     - @RL_SS@
+     - @RL_FF@
    * - READY edges on the rippled ramp
-     - 2
-     - 1
-     - 2
+     - @RE_TT@
+     - @RE_SS@
+     - @RE_FF@
+   * - READY falls above VOUT 1.0 V
+     - @RD_TT@
+     - @RD_SS@
+     - @RD_FF@
+   * - READY fall after a collapse to 0.4 V (us)
+     - @RC_TT@
+     - @RC_SS@
+     - @RC_FF@
 
-In 30 mismatch samples at tt the rising threshold lies between 0.514 and 0.673 V
-(sigma 36 mV) and the hysteresis is at least 88 mV. The plan asked for 3 sigma
-within 25 mV, which this detector does not reach, and for the corners within
-70 mV, against 77 mV here. At ss_cold READY does not fall on the rippled ramp,
-because below the falling threshold the sense node is pulled down by only about
-1 pA, so READY stays high for milliseconds after VOUT drops. After a restart at
-ss_cold READY reaches 0.13 V before VOUT reaches 0.5 V, because a fast discharge of
-VOUT leaves charge on READY and its hold node. Both are listed in signoff/pending.
+In 30 mismatch samples the rising threshold lies within @MC_TT@ V at tt,
+@MC_SS@ V at ss_cold and @MC_FF@ V at ff_hot, and the hysteresis is at least
+@MH_TT@, @MH_SS@ and @MH_FF@ mV. The first detector's rising threshold had a sigma
+of 36 mV at tt and reached 0.494 to 0.688 V at ss_cold and 0.735 V at ff_hot. The
+sizes were chosen from the attempts below, each a schematic run of the detector
+bench with 30 samples at the corner named, or a single nominal run.
+
+.. list-table:: Detector sizing attempts (detector bench, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - Change from the first detector
+     - Result
+   * - A
+     - mirror PMOS four times wider
+     - tt samples 0.556 to 0.650 V (sigma 21 mV), one never falls
+   * - B
+     - divider four times wider
+     - tt samples 0.495 to 0.658 V (sigma 35 mV)
+   * - C
+     - reference and lower sinks four times wider
+     - tt samples 0.534 to 0.659 V (sigma 26 mV), two never fall
+   * - A and C
+     - both
+     - ss_cold samples 0.556 to 0.650 V, ff_hot 0.651 to 0.711 V
+   * - A and C, sinks 206 and 170 um
+     - lower ratio
+     - nominal 0.574, 0.586 and 0.646 V, hysteresis 201 mV at tt
+   * - A and C, sinks 290 and 86 um
+     - less hysteresis
+     - ss_cold 0.531 to 0.627 V, ff_hot 0.618 to 0.680 V, but 3 of 10 tt samples never fall
+   * - C, mirror of 32 PMOS of 0.84 um, sinks 290 and 86 um
+     - mirror matched with the first one's leakage
+     - nominal 0.578, 0.589 and 0.679 V, hysteresis 56 and 37 mV at tt and ss_cold
+   * - C, mirror of 32 PMOS of 0.84 um, sinks 204 and 172 um (kept)
+     - as above with more hysteresis
+     - see the figures above
+   * - kept, with an off PMOS stack from VOUT to the sense node
+     - trim for ff_hot
+     - ff_hot threshold only 12 mV lower, and READY no longer falls at tt
+
+The wider mirror lowered the rising threshold at ff_hot through its leakage, but
+the same leakage held READY high once the pair was limited, so the kept mirror has
+the first one's leakage and more area. The threshold still rises with temperature
+by about 90 mV from ss_cold to ff_hot, and the ff_hot samples reach above 0.70 V.
+READY does not fall within 10 us of a collapse from 0.8 to 0.4 V, and at ss_cold it
+does not fall on the rippled ramp, because the pair carries picoamperes once the
+tail limit is in (doc/failures.rst). Above about 1.75 V at ff_hot READY drops and
+rises again, where the reference sink reaches strong inversion. All of these are
+listed in signoff/pending.
+
+Crossing runs
+-------------
+
+``make crossings`` runs each block's shortest bench once at four crossings of the
+specification's ranges, outside CI: ss at 0 C with nominal passives, ff at 70 C at
+VIN 0.35 V, ss at 0 C with res and cap high, and ff at 70 C at VIN 0.5 V with res and
+cap low. The pump is its extracted core. The figures are from that run, and the
+detector's from a rerun after the divider MIMs were resized.
+
+.. list-table:: Crossing runs (make crossings, pump extracted, other blocks schematic)
+   :header-rows: 1
+
+   * - Block, figure
+     - ss, 0 C, nominal
+     - ff, 70 C, 0.35 V
+     - ss, 0 C, passives high
+     - ff, 70 C, 0.5 V, passives low
+   * - clock buffer, slowest phase edge (ns)
+     - 94.9
+     - 45.3
+     - 95.6
+     - 39.6
+   * - clock buffer, EN current (uA)
+     - 0.025
+     - 1.95
+     - 0.033
+     - 7.67
+   * - pump, gain of forward body bias
+     - 1.47
+     - 1.15
+     - 1.47
+     - 1.12
+   * - clamp, VOUT at 1 uA (V)
+     - 1.74
+     - 1.42
+     - 1.74
+     - 1.42
+   * - discharge, time to 0.1 V (us)
+     - 28.7
+     - 2.07
+     - 31.2
+     - 0.233
+   * - READY rising threshold (V)
+     - @XR1@
+     - @XR2@
+     - @XR3@
+     - @XR4@
+   * - READY hysteresis (mV)
+     - @XH1@
+     - @XH2@
+     - @XH3@
+     - @XH4@
+   * - VIN current with EN low (uA)
+     - 0.0003
+     - 0.300
+     - 0.0003
+     - 0.495
+
+No block stops working at a crossing. The gain of forward body bias falls to 1.12
+to 1.15 at the fast crossings, below the 1.3 that the specification asks at the slow
+corner and 0 C, because the switches there need little body bias. That case is
+listed in signoff/pending. At the slow crossings the EN-low current is 0.26 to
+0.30 nA, and signoff reads such a figure in microamperes as a possible unit error,
+so those two leakage runs end as not measured. READY's misses at the crossings are
+those of the CI corners (no fall on the rippled ramp at ss, a drop at high VOUT
+at ff).
 
 Benches
 -------

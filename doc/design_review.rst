@@ -103,9 +103,8 @@ Cases found while building
 --------------------------
 
 Two cases were found by simulation after the plan's review, and one changed the
-plan's body connections. That change has not yet had a review of its own by
-readers outside the design work, which the specification asks for an
-architecture change.
+plan's body connections. That change was reviewed with the later ones, in the
+last table below.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +135,122 @@ architecture change.
      - None that fits the plan's area. About 30 pF or more for each flying
        capacitor would be needed. Three sizing attempts are recorded.
      - vout_1ua, function and ready_time at ss_cold, listed in signoff/pending
+
+Review of the first landing
+---------------------------
+
+The landed schematic was read and run as a designer would, and each finding below
+was measured on it with ``signoff sim`` of the named deck at one corner. Figures
+after a fix are from ``signoff run signoff/iwake.toml`` with the pump core
+extracted, unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The clock source powers the clock buffer. CLK drives about 4000 um of gate
+       (7.7 uA delivered at tt, 8.7 uA at ff_hot with EN low), and EN feeds the
+       p-well through 20 kohm (up to 7.7 uA at ff_hot).
+     - high
+     - Not fixed. An input stage on each pin that meets 0.2 uA was built and works
+       at every corner, but its taper costs 46.8 uA at tt, which breaks iin_2ua, and
+       it gives 0.316 uA into 0.75 V at ss_cold against 0.544 uA today.
+     - clk_in, en_in, clk_off, en_off, listed in signoff/pending
+   * - The pump at ss_cold is limited by its phases, and the buffer's weak
+       pull-downs make each stage conduct backward at every edge.
+     - high
+     - Not fixed. Five clock paths were compared on one sweep (tapered, divide-by-two,
+       VOUT-gated segments, bootstrapped gate drive, honest input stages), and none
+       reached 1.1 uA into 0.75 V at ss_cold within the tt input budget. The NMOS at
+       ss_cold gives 10.6 nA/um at a gate drive of VIN, and chains powered from VIN
+       lose their pulses.
+     - vout_1ua, function, ready_time and ph_edge at ss_cold, listed in
+       signoff/pending, and the clock path comparison in the design notes
+   * - READY stays high after VOUT has collapsed, for milliseconds at ss_cold.
+     - high
+     - Not fixed. The cause was traced to the cascode, which is cut off after a
+       collapse, and to sinks that carry picoamperes at ss_cold. No sizing of this
+       detector reaches 10 us within the 100 nA standing current.
+     - ready_fall (new, every corner) and ready_edges, listed in signoff/pending
+   * - READY's rising threshold has no room for mismatch at the corners (0.686 V
+       at ff_hot, sigma 36 mV at tt).
+     - medium
+     - The mirror stacks were made twice as long and twice as wide, and the
+       comparison sinks four times as wide. The sigma at tt fell to 17 mV and the
+       ss_cold samples lie within 0.546 to 0.629 V. The ff_hot samples still reach
+       0.718 V, because the threshold rises with temperature.
+     - ready_rise_mc_corners and ready_hyst_mc_corners (new, 30 samples at ss_cold
+       and ff_hot); ready_rise_mc_corners is listed in signoff/pending
+   * - After EN falls, V2 and the stage-3 island stay charged, and a restart throws
+       VOUT up at 0.7 V/us, lifting READY to 0.131 V at ss_cold.
+     - medium
+     - The discharge gate pulls V2 down through a switch and an NMOS gated by V2, to 0.23 V
+       after 50 us at ss_cold, and clears READY while EN is low. The restart
+       peak of READY is 0.033 V at ss_cold (start-up bench, restart = 1).
+     - restart_ready_start and disable_ready at every corner; v2_off_v is printed
+   * - With EN low, the island selectors and peak followers pass 0.3 to 0.38 uA
+       each at ff_hot, and the pump and wells draw 0.385 uA.
+     - low
+     - Each follower is two PMOS in series. The pump and wells now draw about
+       0.30 uA there. The V2 path adds about 0.07 uA, and leak_off reads 0.49 uA.
+     - leak_off at ff_hot
+   * - make sim stopped with "at.vdd takes numbers", and CI ran only make test.
+     - low
+     - Each parameter takes its own ``--at``, and .ci/run runs make sim before
+       make test.
+     - .ci/run
+
+Review of the changes made while building
+-----------------------------------------
+
+A reviewer who had no part in the design read the specification, the plan and a
+list of the changes (island selectors and stacked peak followers, the discharge of
+V2, READY cleared with EN low, the drawn pump core, the READY detector's new
+sizes), and ran scratch copies of the benches. The selectors, the V2 discharge and
+the drawn core were found sound: the extracted macro starts from every node at 0 V
+at ss_cold, restarts at ss_cold and ff_hot, no device sees more than 1.95 V, and the
+extracted gain of forward body bias is 1.47. Mismatch at ss_cold and tt, DRC, LVS,
+the clock buffer and the clamp were not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wider READY sinks load the divider taps, whose MIMs were not resized, so
+       the taps lag a start-up ramp. On the tt start-up waveform READY rose at
+       VOUT 0.781 V (0.689 V before the change), and at 0.958 V at ss_cold.
+     - high
+     - The tap MIMs were resized for the new gate loads. On the same waveforms
+       READY now rises at 0.648 V at tt and 0.778 V at ss_cold (scratch run of the
+       detector alone). No row yet reads READY's rise on a start-up-speed ramp.
+     - ready_time at tt and ff_hot
+   * - The rising threshold still reaches 0.718 V in one of 30 samples at ff_hot.
+     - high
+     - Not fixed (see the previous table).
+     - ready_rise_mc_corners, listed in signoff/pending
+   * - At ss_cold with VOUT held at 1.0 V, the 4 um NMOS that clears READY with EN
+       low loses to the detector's pull-up, and READY falls only once VOUT is
+       below 0.48 V. Its comment claimed otherwise.
+     - low
+     - The comment was corrected. Clearing the detector's sense node instead would
+       work at every corner, but no row asks for READY low while VOUT is still
+       charged, so it was not built.
+     - disable_ready, restart_ready_start
+   * - The V2 hold device was described as a diode, but its gate is on V2.
+     - low
+     - The description was corrected. It stops V2 near one threshold as intended.
+     - v2_off_v, leak_off
+   * - The islands are not discharged with EN low (0.47 to 0.57 V after 50 us at
+       ss_cold), although the change list said so.
+     - low
+     - The wording was corrected. A restart from there is faster, which no row
+       limits.
+     - restart rows

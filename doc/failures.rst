@@ -225,11 +225,11 @@ A switch that held V2 at VSS with EN low cleared the restart, but raised the
 disabled input current at ff_hot and VIN 0.5 V from 0.42 to 1.07 uA, because the
 first two stages then leak from VIN into a grounded V2. A second switch in series,
 gated by VOUT, stopped that leak but opened before V2 had fallen below 0.93 V at
-ss_cold. The second device is now a diode, so V2 stops near one threshold (0.23 V
-at ss_cold) and the disabled input current is 0.49 uA.
+ss_cold. The second device is now gated by V2 itself, so V2 stops near one
+threshold (0.23 V at ss_cold) and the disabled input current is 0.49 uA.
 
 With V2 cleared, READY still rose to 0.14 V on a restart at ss_cold, because the
-detector kept 0.085 V on READY after the discharge. READY is now held low by the
+detector kept 0.085 V on READY after the discharge. READY is now cleared by the
 discharge driver while EN is low, and the restart peak fell to 0.033 V.
 
 Pump core layout
@@ -289,3 +289,13 @@ At ff_hot READY dropped near the top of the detector bench's ramp, above about
 1.75 V, and rose again below 1.63 V. The falling threshold read that drop and gave a
 hysteresis of -1067 mV. The falling threshold is now read on the slow ramp down, and
 the drop is counted by its own row, ready_drops_high.
+
+Planted faults
+--------------
+
+The first planted circuit fault gated the READY detector's hysteresis switch from
+READY in place of HOLD. It was caught, but with the hysteresis near zero READY
+toggled on every ripple and each detector run took over 15 minutes a corner, far
+beyond CI's time. The planted fault now closes the reference stack at its sixteenth
+device, which moves the rising threshold to 0.81 V at ff_hot in a run of about two
+minutes.

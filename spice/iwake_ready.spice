@@ -21,9 +21,9 @@ xdivider4_3 divider4_2 TAP1 divider4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
 xdivider4_4 divider4_3 TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * match the division on fast edges
-xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ plates sized for the gate loads on the taps, so that a fast edge divides as the stack does at DC
-xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ plates sized for the gate loads on the taps, so that a fast edge divides as the stack does at DC
+xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 xdivider_cap4 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * mirror reference current

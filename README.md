@@ -7,9 +7,11 @@ converter's controller until the converter can supply itself. The pump is three
 cross-coupled voltage doublers whose NMOS sit in deep n-well islands biased from
 their stage's output and whose PMOS wells sit on their stage's input, so every
 switch runs with forward body bias. Each island is taken from the higher of its
-stage's input and output, so the pump also starts from every node at 0 V. An auxiliary stage gives the last NMOS pair
-an unloaded copy of VOUT as its body bias. A clock buffer, an output clamp, an
-EN-gated discharge switch and a READY detector complete the macro.
+stage's input and output, so the pump also starts from every node at 0 V. An
+auxiliary stage gives the last NMOS pair an unloaded copy of VOUT as its body bias.
+A clock buffer, an output clamp, an EN-gated discharge switch and a READY detector
+complete the macro. The pump core and its unit MIM array are drawn, and every
+start-up figure is simulated on the core's extraction.
 
 ```
  CLK ──► iwake_clkbuf ──PH1──► iwake_pump ──────────────┬──────────────── VOUT
@@ -27,7 +29,7 @@ EN-gated discharge switch and a READY detector complete the macro.
 | VIN | power | 0.35 to 0.5 V | Harvester input, stage-1 input, supply of the clock buffer and the discharge gate driver |
 | VSS | ground | 0 V | Ground and substrate |
 | CLK | input | VIN swing, 2 MHz | Pump clock |
-| EN | input | VIN swing | High runs the pump. Low parks both phases at VIN and discharges VOUT |
+| EN | input | VIN swing | High runs the pump. Low parks both phases at VIN, discharges VOUT and V2, and clears READY |
 | VOUT | output | up to 1.95 V | Pumped output, loaded outside by 20 pF and the controller |
 | READY | output | VOUT swing | High once VOUT has crossed the rising threshold |
 
@@ -37,54 +39,79 @@ ngspice deck in benches/.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the
-sign-off run that `make test` makes (`signoff run signoff/iwake.toml`) at the
-three corners of CI: tt (0.35 V, 27 C), ss_cold (ss, 0 C, MIM low) and ff_hot
-(ff, 70 C, MIM high). Where a row gives its own VIN, that VIN is used. A dash marks
-a corner at which the row is not run.
+Every figure below comes from the sign-off run that `make test` makes
+(`signoff run signoff/iwake.toml`) at the three corners of CI: tt (0.35 V, 27 C),
+ss_cold (ss, 0 C, MIM low) and ff_hot (ff, 70 C, MIM high). Where a row gives its
+own VIN, that VIN is used. The pump core is drawn, and every start-up, fbb and
+leakage figure (E in the Source column) simulates its extracted layout with the
+other blocks as schematics. Detector figures (S) come from the schematic of
+iwake_ready alone. A dash marks a corner at which the row is not run.
 
-| Row | Condition | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| vout_1ua | VOUT at 1 uA, VIN 0.35 V | at least 0.75 V | 1.20 | 0.043 | 1.08 | missed at ss_cold |
-| vout_max | VOUT with no load, VIN 0.5 V | at most 1.95 V | 1.69 | 1.77 | 1.46 | met |
-| iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.1 | - | - | met |
-| fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.64 | - | met |
-| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 23.7 | none | 12.8 | missed at ss_cold |
-| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.609 | 0.618 | 0.686 | met |
-| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | 0.514 to 0.673 | - | - | met |
-| ready_hyst | READY hysteresis | at least 30 mV | 108.8 | 74.1 | 247.4 | met |
-| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 88.1 at least | - | - | met |
-| leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.499 | met |
-| model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | model not built |
-| function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.20 | 0.004 | 1.08 | met at tt, missed at ss_cold |
-| ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | 0.022 | 0.008 | 0.041 | met |
-| ready_0v30 (stretch) | READY at VIN 0.30 V and 0.5 uA | at least 0.5 V | 0.000 | - | - | missed |
-| ripple (stretch) | VOUT peak to peak at 1 uA | at most 25 mV | 23.9 | - | - | met |
+| Row | Condition | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| vout_1ua | VOUT at 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.038 | 1.08 | E | missed at ss_cold |
+| vout_max | VOUT with no load, VIN 0.5 V | at most 1.95 V | 1.69 | 1.77 | 1.46 | E | met |
+| iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.7 | - | - | E | met |
+| fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.47 | - | E | met |
+| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | @RT_TT@ | none | @RT_FF@ | E | missed at ss_cold |
+| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | @RR_TT@ | @RR_SS@ | @RR_FF@ | S | met |
+| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | @RRMC_TT@ | - | - | S | met |
+| ready_hyst | READY hysteresis | at least 30 mV | @RH_TT@ | @RH_SS@ | @RH_FF@ | S | met |
+| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | @RHMC_TT@ | - | - | S | met |
+| leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.495 | E | met |
+| model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | - | model not built |
+| function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.00 | 1.08 | E | met at tt, missed at ss_cold |
+| ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | @RS_TT@ | @RS_SS@ | @RS_FF@ | E | met |
+| ready_0v30 (stretch) | READY at VIN 0.30 V and 0.5 uA | at least 0.5 V | 0.000 | - | - | E | missed |
+| ripple (stretch) | VOUT peak to peak at 1 uA | at most 25 mV | 23.1 | - | - | E | met |
 
-The binding rows that fail at ss_cold fail for one reason. The pump gives 0.52 uA
-into VOUT held at 0.85 V there, against the 1.3 uA that the plan budgeted, so VOUT
-collapses under a 1 uA load. The largest load that it holds at 0.75 V at ss_cold
-is about 0.54 uA. The design notes give the three sizing attempts and what the row
-would take. Every unmet row, with its figure and reason, is listed in
-signoff/pending, which `make test` prints.
+The project's own rows add the clock buffer's edges, the honest input of CLK and
+EN, READY's behaviour at restarts, after a collapse of VOUT and under mismatch at
+ss_cold and ff_hot, and settling. Their figures are in the design notes, and those
+not met are in signoff/pending with their figures.
+
+The binding rows that fail at ss_cold fail for one reason. The clock buffer's
+pull-downs have only VIN of gate drive, so at ss_cold the pump gives about 0.5 uA
+into 0.75 V and VOUT collapses under a 1 uA load. Five clock paths were built and
+compared, and none reached the 1.1 uA that the row needs within the typical input
+budget. The same buffer draws 7 to 8.4 uA from the bench's CLK source, which the
+product's clock gate could not supply. READY does not fall promptly after VOUT
+collapses, and its rising threshold reaches 0.718 V in one of 30 mismatch samples
+at ff_hot. doc/design.rst records each attempt, and signoff/pending, which
+`make test` prints, lists every unmet row with its figure and reason.
 
 ## Use
 
 You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A with
-libs.tech/combined), Python 3 with pip, GNU make, and the sign-off command
-`signoff`, which is the project's sign-off and is installed on the machine. Only a
-run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-item that failed is listed in signoff/pending.
+libs.tech/combined), KLayout's Python (`$PYTHON_EXE`, with the klayout module),
+Magic and netgen, Python 3 with pip, GNU make, and the sign-off command `signoff`,
+which is the project's sign-off and is installed on the machine. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
+failed is listed in signoff/pending.
 
 ```
-make sim     # start-up bench at tt, VIN 0.35 V and 1 uA, printing its figures
+make sim     # draw the pump core, then the start-up bench at tt, VIN 0.35 V and 1 uA, printing its figures
 make test    # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-Both commands install the Python packages of requirements.txt first. `make sweep`
-runs the pump's sizing sweep at ss_cold (72 runs, about 22 minutes on two cores) and
-`make devices` prints the device currents of the design notes. Neither is part of
-CI.
+Both commands install the Python packages of requirements.txt first and draw the
+pump core (`make layout`, which writes build/layout/iwake_pump.gds from
+layout/iwake_pump.py). `make sim` fails only when the bench prints no figures, since
+the rows are judged by `make test`. signoff/iwake.toml judges the whole macro with
+the pump core extracted, and signoff/iwake_pump.toml judges the drawn core alone:
+DRC in KLayout and Magic, LVS in netgen, and fbb_gain on its extraction.
 
-The design notes are in doc/design.rst, the review of the plan in
-doc/design_review.rst and the failures met while building in doc/failures.rst.
+These targets are outside CI:
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make crossings` | each block's shortest bench at four crossing corners (benches/crossings/) | about 11 minutes on two cores |
+| `make sweep` | the pump's sizing sweep at ss_cold (72 runs) | about 22 minutes on two cores |
+| `make devices` | the device currents of the design notes | not timed |
+
+`python3 benches/sweep/clock.py FOLDER...` compares clock paths, each a folder with
+its own iwake_clkbuf, iwake_pump and iwake_wells netlists.
+
+The design notes are in doc/design.rst, the reviews in doc/design_review.rst and
+the failures met while building in doc/failures.rst. doc/iwake_pump_layout.png
+shows the drawn core and is written by layout/plot.py.
