@@ -230,19 +230,11 @@ def test_script_fails_without_file(tmp_path):
     assert result.stdout == ""
 
 
-def test_script_fails_without_rippled_run(tmp_path):
-    print("the script fails when the rippled run is missing")
+@pytest.mark.parametrize("name", ["ripple.txt", "collapse.txt"])
+def test_script_fails_without_a_later_run(tmp_path, name):
+    print(f"the script fails when {name} is missing")
     write_run(tmp_path)
-    (tmp_path / "ripple.txt").unlink()
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-
-
-def test_script_fails_without_collapse_run(tmp_path):
-    print("the script fails when the collapse run is missing")
-    write_run(tmp_path)
-    (tmp_path / "collapse.txt").unlink()
+    (tmp_path / name).unlink()
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
