@@ -775,41 +775,41 @@ on fast edges. READY's output stage is a stack of eight minimum PMOS against a
      - ss_cold
      - ff_hot
    * - rising threshold (V)
-     - @RR_TT@
-     - @RR_SS@
-     - @RR_FF@
+     - 0.578
+     - 0.590
+     - 0.680
    * - falling threshold, slow ramp (V)
-     - @RF_TT@
-     - @RF_SS@
-     - @RF_FF@
+     - 0.466
+     - 0.506
+     - 0.474
    * - hysteresis (mV)
-     - @RH_TT@
-     - @RH_SS@
-     - @RH_FF@
+     - 111.7
+     - 84.0
+     - 205.6
    * - supply current at VOUT 1.0 V (nA)
-     - @IQ_TT@
-     - @IQ_SS@
-     - @IQ_FF@
+     - 5.46
+     - 0.464
+     - 89.9
    * - highest READY below VOUT 0.5 V (V)
-     - @RL_TT@
-     - @RL_SS@
-     - @RL_FF@
+     - 0.027
+     - 0.036
+     - 0.048
    * - READY edges on the rippled ramp
-     - @RE_TT@
-     - @RE_SS@
-     - @RE_FF@
+     - 2
+     - 1
+     - 2
    * - READY falls above VOUT 1.0 V
-     - @RD_TT@
-     - @RD_SS@
-     - @RD_FF@
+     - 0
+     - 0
+     - 1
    * - READY fall after a collapse to 0.4 V (us)
-     - @RC_TT@
-     - @RC_SS@
-     - @RC_FF@
+     - none in 59 us
+     - none in 59 us
+     - none in 59 us
 
-In 30 mismatch samples the rising threshold lies within @MC_TT@ V at tt,
-@MC_SS@ V at ss_cold and @MC_FF@ V at ff_hot, and the hysteresis is at least
-@MH_TT@, @MH_SS@ and @MH_FF@ mV. The first detector's rising threshold had a sigma
+In 30 mismatch samples the rising threshold lies within 0.540 to 0.607 V at tt,
+0.547 to 0.630 V at ss_cold and 0.659 to 0.718 V at ff_hot, and the hysteresis is at least
+86.9, 72.0 and 168.7 mV. The first detector's rising threshold had a sigma
 of 36 mV at tt and reached 0.494 to 0.688 V at ss_cold and 0.735 V at ff_hot. The
 sizes were chosen from the attempts below, each a schematic run of the detector
 bench with 30 samples at the corner named, or a single nominal run.
@@ -901,15 +901,15 @@ detector's from a rerun after the divider MIMs were resized.
      - 31.2
      - 0.233
    * - READY rising threshold (V)
-     - @XR1@
-     - @XR2@
-     - @XR3@
-     - @XR4@
+     - 0.590
+     - 0.680
+     - 0.591
+     - 0.680
    * - READY hysteresis (mV)
-     - @XH1@
-     - @XH2@
-     - @XH3@
-     - @XH4@
+     - 84.4
+     - 205.6
+     - 84.9
+     - 205.5
    * - VIN current with EN low (uA)
      - 0.0003
      - 0.300

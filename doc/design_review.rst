@@ -181,7 +181,7 @@ extracted, unless a bench is named.
      - medium
      - The mirror stacks were made twice as long and twice as wide, and the
        comparison sinks four times as wide. The sigma at tt fell to 17 mV and the
-       ss_cold samples lie within 0.546 to 0.629 V. The ff_hot samples still reach
+       ss_cold samples lie within 0.547 to 0.630 V. The ff_hot samples still reach
        0.718 V, because the threshold rises with temperature.
      - ready_rise_mc_corners and ready_hyst_mc_corners (new, 30 samples at ss_cold
        and ff_hot); ready_rise_mc_corners is listed in signoff/pending
@@ -190,7 +190,7 @@ extracted, unless a bench is named.
      - medium
      - The discharge gate pulls V2 down through a switch and an NMOS gated by V2, to 0.23 V
        after 50 us at ss_cold, and clears READY while EN is low. The restart
-       peak of READY is 0.033 V at ss_cold (start-up bench, restart = 1).
+       peak of READY is 0.037 V at ss_cold and 0.092 V at tt, against 0.1 V.
      - restart_ready_start and disable_ready at every corner; v2_off_v is printed
    * - With EN low, the island selectors and peak followers pass 0.3 to 0.38 uA
        each at ff_hot, and the pump and wells draw 0.385 uA.

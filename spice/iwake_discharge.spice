@@ -22,7 +22,7 @@ xmswitch VOUT GATE VSS BODY sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=6 ad=21.
 xmswitch2 V2 GATE V2_HOLD BODY sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ clears the stage-3 top plates through their NMOS within the low interval at ss_cold
 xmhold2 V2_HOLD V2 VSS BODY sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ stops V2 near one threshold
 
-* READY held low while disabled
+* READY cleared while disabled
 * The detector keeps about 0.08 V on READY once VOUT has gone. At ss_cold this
 * device loses to the detector's pull-up until VOUT is below about 0.5 V.
 xmready READY GATE VSS BODY sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears what the detector leaves on READY

@@ -53,15 +53,15 @@ iwake_ready alone. A dash marks a corner at which the row is not run.
 | vout_max | VOUT with no load, VIN 0.5 V | at most 1.95 V | 1.69 | 1.77 | 1.46 | E | met |
 | iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.7 | - | - | E | met |
 | fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.47 | - | E | met |
-| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | @RT_TT@ | none | @RT_FF@ | E | missed at ss_cold |
-| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | @RR_TT@ | @RR_SS@ | @RR_FF@ | S | met |
-| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | @RRMC_TT@ | - | - | S | met |
-| ready_hyst | READY hysteresis | at least 30 mV | @RH_TT@ | @RH_SS@ | @RH_FF@ | S | met |
-| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | @RHMC_TT@ | - | - | S | met |
+| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 24.0 | none | 13.9 | E | missed at ss_cold |
+| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.578 | 0.590 | 0.680 | S | met |
+| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | 0.540 to 0.607 | - | - | S | met |
+| ready_hyst | READY hysteresis | at least 30 mV | 111.7 | 84.0 | 205.6 | S | met |
+| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 86.9 at least | - | - | S | met |
 | leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.495 | E | met |
 | model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | - | model not built |
 | function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.00 | 1.08 | E | met at tt, missed at ss_cold |
-| ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | @RS_TT@ | @RS_SS@ | @RS_FF@ | E | met |
+| ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | 0.012 | 0.007 | 0.036 | E | met |
 | ready_0v30 (stretch) | READY at VIN 0.30 V and 0.5 uA | at least 0.5 V | 0.000 | - | - | E | missed |
 | ripple (stretch) | VOUT peak to peak at 1 uA | at most 25 mV | 23.1 | - | - | E | met |
 
