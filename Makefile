@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: sim test pytest signoff devices sweep crossings layout clean
+.PHONY: sim test pytest signoff devices sweep crossings layout picture clean
 
 # install Python packages once
 $(SETUP): requirements.txt
@@ -20,6 +20,10 @@ layout: build/layout/iwake_pump.gds
 build/layout/iwake_pump.gds: layout/iwake_pump.py
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/iwake_pump.py --out $@
+
+# picture of the drawn core for the design notes
+picture: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 # start-up bench at the typical corner
 # The rows' verdicts belong to make test, so this target fails only when the bench

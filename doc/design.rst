@@ -88,7 +88,7 @@ and gives V(k), with V0 = VIN and V3 = VOUT. Its flying capacitors have their bo
 plates on PH1 and PH2 and their top plates on A(k) and B(k). MNA and MNB connect the
 top plates to V(k-1), MPA and MPB connect them to V(k), and each device of side A has
 its gate on B. Each capacitor is sixteen 1 pF units (cap_mim_m3_1, 22.4 um square),
-which the layout will draw as a unit array. The NMOS and PMOS switches are both
+which the layout draws as a unit array. The NMOS and PMOS switches are both
 160 um wide.
 
 The NMOS pair of a stage shares one p-well in its own deep n-well island, and the

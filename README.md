@@ -114,4 +114,4 @@ its own iwake_clkbuf, iwake_pump and iwake_wells netlists.
 
 The design notes are in doc/design.rst, the reviews in doc/design_review.rst and
 the failures met while building in doc/failures.rst. doc/iwake_pump_layout.png
-shows the drawn core and is written by layout/plot.py.
+shows the drawn core and is written by layout/plot.py (`make picture`).
