@@ -11,7 +11,6 @@ from measure import MeasureError
 SEGMENT_FAST = 1
 SEGMENT_UP = 2
 SEGMENT_HOLD = 5
-SEGMENT_DOWN = (3, 4, 5, 6)
 SEGMENT_SLOW_DOWN = 6
 HIGH_VOUT_V = 0.99
 LOW_LIMIT_V = 0.5
@@ -109,8 +108,6 @@ def figures(table, rippled):
 
     fast_start, _ = segment_window(time, segment, SEGMENT_FAST)
     up_start, up_stop = segment_window(time, segment, SEGMENT_UP)
-    down_start, _ = segment_window(time, segment, SEGMENT_DOWN[0])
-    _, down_stop = segment_window(time, segment, SEGMENT_DOWN[-1])
     slow_start, slow_stop = segment_window(time, segment, SEGMENT_SLOW_DOWN)
     hold_start, hold_stop = segment_window(time, segment, SEGMENT_HOLD)
 

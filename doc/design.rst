@@ -757,9 +757,9 @@ The detector runs from VOUT alone. A divider of four equal elements, each four
 4 um NMOS diodes in series, gives three taps at about 0.11, 0.31 and 0.60 of VOUT.
 A reference sink gated by the middle tap (four 40 um NMOS in series) feeds a mirror
 of two stacks of 32 PMOS of 0.84 um into the sense node, which two sinks gated by
-the lower tap (204 and 172 um) pull down through a cascode. Both sinks run in weak
+the lower tap (174 and 148 um) pull down through a cascode. Both sinks run in weak
 inversion at the trip, so the NMOS threshold cancels in their current ratio, and
-the PMOS enters only as the mirror. Once READY is high, the 172 um sink is switched
+the PMOS enters only as the mirror. Once READY is high, the 148 um sink is switched
 off, which sets the hysteresis, and a 48 um tail limit caps the pair's current,
 which keeps the standing current at 1.0 V under 100 nA. MIMs across the divider
 elements, sized to the division with the sinks' gates as load, keep the taps right
@@ -775,21 +775,21 @@ on fast edges. READY's output stage is a stack of eight minimum PMOS against a
      - ss_cold
      - ff_hot
    * - rising threshold (V)
-     - 0.578
-     - 0.590
-     - 0.680
+     - 0.555
+     - 0.570
+     - 0.649
    * - falling threshold, slow ramp (V)
-     - 0.466
-     - 0.506
-     - 0.474
+     - 0.441
+     - 0.486
+     - 0.457
    * - hysteresis (mV)
-     - 111.7
-     - 84.0
-     - 205.6
+     - 114.2
+     - 83.4
+     - 192.9
    * - supply current at VOUT 1.0 V (nA)
      - 5.46
-     - 0.464
-     - 89.9
+     - 0.466
+     - 89.6
    * - highest READY below VOUT 0.5 V (V)
      - 0.027
      - 0.036
@@ -807,9 +807,11 @@ on fast edges. READY's output stage is a stack of eight minimum PMOS against a
      - none in 59 us
      - none in 59 us
 
-In 30 mismatch samples the rising threshold lies within 0.540 to 0.607 V at tt,
-0.547 to 0.630 V at ss_cold and 0.659 to 0.718 V at ff_hot, and the hysteresis is at least
-86.9, 72.0 and 168.7 mV. The first detector's rising threshold had a sigma
+In 30 mismatch samples the rising threshold lies within 0.514 to 0.585 V at tt,
+0.526 to 0.610 V at ss_cold and 0.629 to 0.689 V at ff_hot, and the hysteresis is at least
+88.8, 68.3 and 163.9 mV. The standing current at 1.0 V reaches 101 nA in one ff_hot
+sample, against the plan's budget of 100 nA, which ready_iq checks at the nominal
+device only. The first detector's rising threshold had a sigma
 of 36 mV at tt and reached 0.494 to 0.688 V at ss_cold and 0.735 V at ff_hot. The
 sizes were chosen from the attempts below, each a schematic run of the detector
 bench with 30 samples at the corner named, or a single nominal run.
@@ -841,17 +843,24 @@ bench with 30 samples at the corner named, or a single nominal run.
    * - C, mirror of 32 PMOS of 0.84 um, sinks 290 and 86 um
      - mirror matched with the first one's leakage
      - nominal 0.578, 0.589 and 0.679 V, hysteresis 56 and 37 mV at tt and ss_cold
-   * - C, mirror of 32 PMOS of 0.84 um, sinks 204 and 172 um (kept)
+   * - C, mirror of 32 PMOS of 0.84 um, sinks 204 and 172 um
      - as above with more hysteresis
+     - tt 0.540 to 0.607 V, ss_cold 0.547 to 0.630 V, ff_hot 0.659 to 0.718 V
+   * - as above, sinks 166 and 140 um
+     - threshold about 30 mV lower
+     - tt 0.506 to 0.578 V, ss_cold 0.519 to 0.604 V, ff_hot 0.619 to 0.679 V
+   * - as above, sinks 174 and 148 um (kept)
+     - centred in the window
      - see the figures above
-   * - kept, with an off PMOS stack from VOUT to the sense node
+   * - sinks 204 and 172 um, with an off PMOS stack from VOUT to the sense node
      - trim for ff_hot
      - ff_hot threshold only 12 mV lower, and READY no longer falls at tt
 
 The wider mirror lowered the rising threshold at ff_hot through its leakage, but
 the same leakage held READY high once the pair was limited, so the kept mirror has
 the first one's leakage and more area. The threshold still rises with temperature
-by about 90 mV from ss_cold to ff_hot, and the ff_hot samples reach above 0.70 V.
+by about 80 mV from ss_cold to ff_hot, so the sinks were sized to centre the whole
+spread of corners and samples, 0.514 to 0.689 V, in the window.
 READY does not fall within 10 us of a collapse from 0.8 to 0.4 V, and at ss_cold it
 does not fall on the rippled ramp, because the pair carries picoamperes once the
 tail limit is in (doc/failures.rst). Above about 1.75 V at ff_hot READY drops and

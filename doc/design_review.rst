@@ -180,11 +180,12 @@ extracted, unless a bench is named.
        at ff_hot, sigma 36 mV at tt).
      - medium
      - The mirror stacks were made twice as long and twice as wide, and the
-       comparison sinks four times as wide. The sigma at tt fell to 17 mV and the
-       ss_cold samples lie within 0.547 to 0.630 V. The ff_hot samples still reach
-       0.718 V, because the threshold rises with temperature.
+       comparison sinks four times as wide. The sigma at tt fell to 17 mV. The
+       threshold still rises by about 80 mV from ss_cold to ff_hot, so the sinks
+       were sized to centre every corner and sample in the window: 0.514 to
+       0.689 V over 90 samples.
      - ready_rise_mc_corners and ready_hyst_mc_corners (new, 30 samples at ss_cold
-       and ff_hot); ready_rise_mc_corners is listed in signoff/pending
+       and ff_hot), ready_rise_mc
    * - After EN falls, V2 and the stage-3 island stay charged, and a restart throws
        VOUT up at 0.7 V/us, lifting READY to 0.131 V at ss_cold.
      - medium
@@ -234,8 +235,10 @@ the clock buffer and the clamp were not part of that review.
      - ready_time at tt and ff_hot
    * - The rising threshold still reaches 0.718 V in one of 30 samples at ff_hot.
      - high
-     - Not fixed (see the previous table).
-     - ready_rise_mc_corners, listed in signoff/pending
+     - The lower sinks were narrowed to 174 and 148 um, which centres the spread:
+       0.514 to 0.585 V at tt, 0.526 to 0.610 V at ss_cold and 0.629 to 0.689 V at
+       ff_hot.
+     - ready_rise_mc_corners, ready_rise_mc
    * - At ss_cold with VOUT held at 1.0 V, the 4 um NMOS that clears READY with EN
        low loses to the detector's pull-up, and READY falls only once VOUT is
        below 0.48 V. Its comment claimed otherwise.

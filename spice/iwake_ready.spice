@@ -21,9 +21,9 @@ xdivider4_3 divider4_2 TAP1 divider4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
 xdivider4_4 divider4_3 TAP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * match the division on fast edges
-xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ plates sized for the gate loads on the taps, so that a fast edge divides as the stack does at DC
-xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
-xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xdivider_cap1 VOUT TAP3 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ plates sized for the gate loads on the taps, so that a fast edge divides as the stack does at DC
+xdivider_cap2 TAP3 TAP2 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xdivider_cap3 TAP2 TAP1 sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 xdivider_cap4 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * mirror reference current
@@ -102,8 +102,8 @@ xupper4 upper_3 TAP2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=11
 
 * sink sense from lower tap
 xcascode SENSE TAP3 LOWER VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ keeps the wide sinks off the sense node
-xlower_a1 LOWER TAP1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=204 l=0.35 nf=20 ad=59.16 as=59.16 pd=215.6 ps=236 $ ratio to upper sets the falling threshold
-xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=172 l=0.35 nf=18 ad=49.88 as=49.88 pd=182.4 ps=201.6 $ with lower_a sets the rising threshold
+xlower_a1 LOWER TAP1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=174 l=0.35 nf=18 ad=50.46 as=50.46 pd=184.4 ps=203.8 $ ratio to upper sets the falling threshold
+xlower_b1 LOWER TAP1 LOWER_SWITCH VSS sky130_fd_pr__nfet_01v8_lvt w=148 l=0.35 nf=14 ad=42.92 as=42.92 pd=156.1 ps=177.3 $ with lower_a sets the rising threshold
 xlower_switch LOWER_SWITCH HOLD TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 nf=2 ad=1.218 as=1.218 pd=5.36 ps=5.36 $ opens once READY is high
 
 * limit pair current

@@ -54,10 +54,10 @@ iwake_ready alone. A dash marks a corner at which the row is not run.
 | iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.7 | - | - | E | met |
 | fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.47 | - | E | met |
 | ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 24.0 | none | 13.9 | E | missed at ss_cold |
-| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.578 | 0.590 | 0.680 | S | met |
-| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | 0.540 to 0.607 | - | - | S | met |
-| ready_hyst | READY hysteresis | at least 30 mV | 111.7 | 84.0 | 205.6 | S | met |
-| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 86.9 at least | - | - | S | met |
+| ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.555 | 0.570 | 0.649 | S | met |
+| ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | 0.514 to 0.585 | - | - | S | met |
+| ready_hyst | READY hysteresis | at least 30 mV | 114.2 | 83.4 | 192.9 | S | met |
+| ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 88.8 at least | - | - | S | met |
 | leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.495 | E | met |
 | model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | - | model not built |
 | function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.00 | 1.08 | E | met at tt, missed at ss_cold |
@@ -76,8 +76,7 @@ into 0.75 V and VOUT collapses under a 1 uA load. Five clock paths were built an
 compared, and none reached the 1.1 uA that the row needs within the typical input
 budget. The same buffer draws 7 to 8.4 uA from the bench's CLK source, which the
 product's clock gate could not supply. READY does not fall promptly after VOUT
-collapses, and its rising threshold reaches 0.718 V in one of 30 mismatch samples
-at ff_hot. doc/design.rst records each attempt, and signoff/pending, which
+collapses. doc/design.rst records each attempt, and signoff/pending, which
 `make test` prints, lists every unmet row with its figure and reason.
 
 ## Use
