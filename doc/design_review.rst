@@ -191,7 +191,7 @@ extracted, unless a bench is named.
      - medium
      - The discharge gate pulls V2 down through a switch and an NMOS gated by V2, to 0.23 V
        after 50 us at ss_cold, and clears READY while EN is low. The restart
-       peak of READY is 0.037 V at ss_cold and 0.092 V at tt, against 0.1 V.
+       peak of READY is 0.037 V at ss_cold and 0.091 V at tt, against 0.1 V.
      - restart_ready_start and disable_ready at every corner; v2_off_v is printed
    * - With EN low, the island selectors and peak followers pass 0.3 to 0.38 uA
        each at ff_hot, and the pump and wells draw 0.385 uA.

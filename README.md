@@ -53,7 +53,7 @@ iwake_ready alone. A dash marks a corner at which the row is not run.
 | vout_max | VOUT with no load, VIN 0.5 V | at most 1.95 V | 1.69 | 1.77 | 1.46 | E | met |
 | iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.7 | - | - | E | met |
 | fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.47 | - | E | met |
-| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 24.0 | none | 13.9 | E | missed at ss_cold |
+| ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 23.7 | none | 13.2 | E | missed at ss_cold |
 | ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.555 | 0.570 | 0.649 | S | met |
 | ready_rise_mc | same, 30 mismatch samples at tt | 0.50 to 0.70 V | 0.514 to 0.585 | - | - | S | met |
 | ready_hyst | READY hysteresis | at least 30 mV | 114.2 | 83.4 | 192.9 | S | met |
