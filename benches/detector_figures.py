@@ -64,12 +64,7 @@ def ready_drops(time, vout, ready, start, stop):
     inside = (time >= start) & (time <= stop) & (vout >= HIGH_VOUT_V)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"VOUT never reaches {HIGH_VOUT_V} V between {start:g} and {stop:g} s")
-    falls, state = 0, None
-    for value in ready[inside] / vout[inside]:
-        now = "high" if value > 0.7 else "low" if value < 0.3 else state
-        falls += state == "high" and now == "low"
-        state = now
-    return falls
+    return measure.count_edges(time[inside], ready[inside] / vout[inside], 0.3, 0.7, falling_only=True)
 
 
 def ready_edges(time, vout, ready, start, stop):

@@ -127,7 +127,7 @@ def transition_times(time, values, low, high, start=-math.inf, stop=math.inf):
     return rising, falling
 
 
-def count_edges(time, values, low, high):
+def count_edges(time, values, low, high, falling_only=False):
     """Logic transitions of a waveform, read with hysteresis between low and high."""
     if not high > low:
         raise MeasureError("the high level must lie above the low level")
@@ -135,7 +135,7 @@ def count_edges(time, values, low, high):
     edges = 0
     for value in values:
         now = "high" if value > high else "low" if value < low else state
-        if state is not None and now != state:
+        if state is not None and now != state and (now == "low" or not falling_only):
             edges += 1
         state = now
     return edges

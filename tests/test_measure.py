@@ -97,6 +97,17 @@ def test_count_edges_with_hysteresis():
     assert measure.count_edges(time, chatter, 0.3, 0.7) == 10
 
 
+def test_count_falling_edges_only():
+    print("falling edges of a pulse that starts low and of one that starts high")
+    time = np.linspace(0, 1, 1001)
+    pulse = np.where((time > 0.3) & (time < 0.7), 1.0, 0.0)
+    assert measure.count_edges(time, pulse, 0.3, 0.7, falling_only=True) == 1
+    assert measure.count_edges(time, 1.0 - pulse, 0.3, 0.7, falling_only=True) == 1
+    starts_high = np.where(time < 0.5, 1.0, 0.0)
+    assert measure.count_edges(time, starts_high, 0.3, 0.7, falling_only=True) == 1
+    assert measure.count_edges(time, 1.0 - starts_high, 0.3, 0.7, falling_only=True) == 0
+
+
 def test_read_table(tmp_path):
     print("a wrdata file is read by its column names")
     path = tmp_path / "wave.txt"
