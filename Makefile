@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: sim test pytest signoff devices sweep crossings layout picture clean
+.PHONY: sim test pytest signoff devices sweep crossings layout picture curves clean
 
 # install Python packages once
 $(SETUP): requirements.txt
@@ -61,3 +61,7 @@ crossings: $(SETUP) layout
 
 clean:
 	rm -rf build
+
+# datasheet curves from the model bench's run folders
+curves: $(SETUP)
+	$(PYTHON) model/curves.py

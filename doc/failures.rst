@@ -299,3 +299,31 @@ toggled on every ripple and each detector run took over 15 minutes a corner, far
 beyond CI's time. The planted fault now closes the reference stack at its sixteenth
 device, which moves the rising threshold to 0.81 V at ff_hot in a run of about two
 minutes.
+
+Model
+-----
+
+The first pump table held VOUT with an ideal source. At ff_hot and VIN 0.35 V it
+gave 0.72 uA at 1.077 V, where the whole macro settles with the load sink drawing
+1.06 uA and the clamp and detector about 0.21 uA, so the model sat 22 to 33 mV below
+the transistors (bench runs of benches/model.py outside signoff, extracted core, tt
+and ff_hot). The macro's VOUT ripples by 65 mV there, and the pump delivers most of
+its charge in the low part of each ripple. Holding the same point through 20 pF and
+an inductor, so that only the mean is held, gave 1.28 uA. The table is now taken
+that way.
+
+With VOUT held at exactly 0 V, ngspice stopped on the clock buffer's output at
+ss_cold and VIN 0.5 V (time step too small, with gear integration too). The lowest
+table point is now 0.1 VIN.
+
+READY at VIN 0.30 V
+-------------------
+
+The stretch row ready_0v30 was missed on the sign-off run, where VOUT is read 150 us
+after EN. A run of the start-up bench at tt, VIN 0.30 V and 0.5 uA with 600 us of
+settling (`signoff sim signoff/iwake.toml startup --corner tt --at vdd=0.3 --at
+iload=5e-7 --at tsettle=6e-4`, extracted core) settled at 0.530 V (1.4 mV change
+between the last two windows). That is 25 mV below READY's rising threshold of
+0.555 V at tt, so a longer wait does not assert READY. Lowering the threshold would
+take the mismatch samples at tt (lowest 0.514 V) below the 0.5 V floor of
+ready_rise, so the row stays missed. This is one recorded attempt.

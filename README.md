@@ -59,7 +59,7 @@ iwake_ready alone. A dash marks a corner at which the row is not run.
 | ready_hyst | READY hysteresis | at least 30 mV | 114.2 | 83.4 | 192.9 | S | met |
 | ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 88.8 at least | - | - | S | met |
 | leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.495 | E | met |
-| model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | - | model not built |
+| model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | - | model written (model/iwake_model.py, benches/model.py), not yet run by sign-off |
 | function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.00 | 1.08 | E | met at tt, missed at ss_cold |
 | ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | 0.012 | 0.007 | 0.036 | E | met |
 | ready_0v30 (stretch) | READY at VIN 0.30 V and 0.5 uA | at least 0.5 V | 0.000 | - | - | E | missed |
