@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: sim test pytest signoff devices sweep crossings layout picture curves clean
+.PHONY: sim test pytest signoff devices sweep crossings layout picture curves datasheet clean
 
 # install Python packages once
 $(SETUP): requirements.txt
@@ -65,3 +65,7 @@ clean:
 # datasheet curves from the model bench's run folders
 curves: $(SETUP)
 	$(PYTHON) model/curves.py
+
+# datasheet curves and results table, from the last make test's sign-off runs
+datasheet: curves
+	$(PYTHON) doc/results.py

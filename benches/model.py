@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,24 +15,30 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import iwake_model  # noqa: E402
-from measure import MeasureError, column, extremes, mean_over, read_table  # noqa: E402
+import startup_figures  # noqa: E402
+from measure import MeasureError, column, read_table  # noqa: E402
 
 # The pump is held at these multiples of VIN. The points crowd near the open-circuit
 # level, where the current falls steeply and where the balance lies at 1 uA. The
 # lowest point is 0.1 VIN, not 0 V, because ngspice stalls on the clock buffer's
 # output at ss_cold and VIN 0.5 V with VOUT held at exactly 0 V.
-TABLE_VIN_V = (0.35, 0.42, 0.50)
+TABLE_VIN_V = (0.35, 0.40, 0.45, 0.50)
 RATIOS = (0.1, 0.4, 1.2, 2.0, 2.6, 2.9, 3.1, 3.3, 3.5, 3.7, 3.9)
 STEP_US = 25
 WINDOW_US = 5
 
 # VIN 0.38 V is absent from the pump table.
 MACRO_VIN_V = (0.35, 0.38, 0.50)
+# A whole-macro run that still moves by more than SETTLED_MV between its last two
+# 10 us windows is run again, once, with the longer settling time.
+SETTLE_US = (150, 450)
+SETTLED_MV = 2.0
+# The pump rows and the whole-macro runs are independent, so up to three ngspice
+# runs go at once, each on one thread (.spiceinit), which keeps the slow corner's
+# bench within the other benches' time.
+JOBS = 3
 LOAD_UA = 1.0
 COUT_PF = 20.0
-PERIOD = 500e-9
-WINDOW = 20 * PERIOD
-RIPPLE_WINDOW = 2 * PERIOD
 
 SWEEP_TOP_V = 2.0
 RAMP_US = 2000
@@ -130,7 +137,9 @@ def pump_row(vin_v):
     VOUT keeps the 20 pF of the load and is held through an inductor, so that its
     mean sits exactly at the held level while it ripples as it does in use. Held
     stiffly, the pump gave about half its current near the open-circuit level at
-    ff_hot, where the ripple reaches 65 mV.
+    ff_hot, where the ripple reaches 65 mV. The run starts from its operating point,
+    with no stage node preset: preset to VIN, the stages gave 1.02 uA at 0.1 VIN at
+    ss_cold, where a start-up from 0 V finds about 0.59 uA.
     """
     times, levels = [0.0], [RATIOS[0] * vin_v]
     for index, ratio in enumerate(RATIOS):
@@ -146,7 +155,6 @@ lhold held vout 10m
 rhold held vout 50k
 cout vout 0 {COUT_PF}p
 xsource vin 0 clk en vout iwake_source
-.ic v(xsource.v1)={{vdd}} v(xsource.v2)={{vdd}} v(xsource.vaux)={{vdd}} v(vout)={RATIOS[0] * vin_v:.4f}
 .control
 save i(vhold) v(vout)
 tran 2n {len(RATIOS) * STEP_US}u 0 5n
@@ -236,20 +244,29 @@ xdischarge vin 0 en vout v2 vout iwake_discharge
 
 
 def macro_run(vin_v):
-    """Whole-macro start-up at 1 uA, read as the start-up bench reads it."""
-    body = top_cell() + "\n".join(line for line in (ROOT / "benches" / "startup.sp").read_text().splitlines()[1:] if not line.lower().startswith(".include") and line.strip().lower() != ".end") + "\n"
-    body += f".param iload={LOAD_UA}u\n"
+    """Whole-macro start-up at 1 uA, read as the start-up bench reads it.
+
+    Near the slow corner's collapse the pump's net current is small and VOUT
+    still climbs after 150 us, so an unsettled run is made again, longer.
+    """
+    lines = [line for line in (ROOT / "benches" / "startup.sp").read_text().splitlines()[1:]
+             if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
+    settling = [index for index, line in enumerate(lines) if line.split()[:1] == [".param"] and line.split()[1].startswith("tsettle=")]
+    if len(settling) != 1:
+        raise BenchError("benches/startup.sp no longer sets tsettle on one .param line")
     name = f"macro_{vin_v * 100:.0f}"
-    simulate(name, deck(f"IWAKE start-up at VIN {vin_v} V", body, vdd=vin_v))
-    path = Path(environment("SIGNOFF_DIR")) / f"{name}.txt"
-    (Path(environment("SIGNOFF_DIR")) / "startup.txt").rename(path)
-    table = read_table(path)
-    time, vout = table["time"], column(table, "v(vout)")
-    stop = time[-1]
-    low, high = extremes(time, vout, stop - RIPPLE_WINDOW, stop)
-    settled = mean_over(time, vout, stop - WINDOW, stop)
-    before = mean_over(time, vout, stop - 2 * WINDOW, stop - WINDOW)
-    return {"vin_v": vin_v, "vout_v": settled, "settle_mv": 1e3 * abs(settled - before), "ripple_mv": 1e3 * (high - low)}
+    writes = [index for index, line in enumerate(lines) if line.split()[:2] == ["wrdata", "startup.txt"]]
+    if len(writes) != 1:
+        raise BenchError("benches/startup.sp no longer writes startup.txt on one wrdata line")
+    lines[writes[0]] = lines[writes[0]].replace("startup.txt", f"{name}.txt", 1)
+    for settle_us in SETTLE_US:
+        lines[settling[0]] = f".param tsettle={settle_us}u"
+        body = top_cell() + "\n".join(lines) + f"\n.param iload={LOAD_UA}u\n"
+        simulate(name, deck(f"IWAKE start-up at VIN {vin_v} V, {settle_us} us", body, vdd=vin_v))
+        found = startup_figures.figures(read_table(Path(environment("SIGNOFF_DIR")) / f"{name}.txt"))
+        if found["settle_mv"] <= SETTLED_MV:
+            break
+    return {"vin_v": vin_v, "vout_v": found["vout_v"], "settle_mv": found["settle_mv"], "ripple_mv": found["ripple_mv"], "settle_us": settle_us}
 
 
 def main():
@@ -261,9 +278,13 @@ def main():
     parameters = {"corner": corner, "clock_mhz": iwake_model.CLOCK_MHZ, "cout_pf": COUT_PF}
     parameters.update(blocks())
 
+    print("pump rows and whole macro at 1 uA", flush=True)
+    with ThreadPoolExecutor(JOBS) as pool:
+        macros = [pool.submit(macro_run, vin) for vin in MACRO_VIN_V]
+        pumps = [pool.submit(pump_row, vin) for vin in TABLE_VIN_V]
     rows, ripples, settling = [], [], []
-    for vin in TABLE_VIN_V:
-        late, early, ripple = pump_row(vin)
+    for job in pumps:
+        late, early, ripple = job.result()
         rows.append(late.tolist())
         ripples.append(ripple.tolist())
         moving = np.abs(late) > 0.2
@@ -274,8 +295,7 @@ def main():
     macro = iwake_model.Macro.from_dict(parameters)
     sink = iwake_model.Curve.from_dict(parameters["sink"], "sink")
 
-    print("whole macro at 1 uA", flush=True)
-    runs = [macro_run(vin) for vin in MACRO_VIN_V]
+    runs = [job.result() for job in macros]
     for run in runs:
         run["model_v"] = macro.settle_v(run["vin_v"], sink)
         run["model_ripple_mv"] = macro.ripple_mv(run["vin_v"], sink, COUT_PF)
@@ -290,6 +310,7 @@ def main():
         "ripple_mv": macro.ripple_mv(0.35, LOAD_UA, COUT_PF),
         "clamp_1ua_v": iwake_model.clamp_voltage_v(macro.clamp, 1.0),
         "pump_settle_pct": max(settling) if settling else float("nan"),
+        "macro_settle_mv": max(run["settle_mv"] for run in runs),
     }
     for run in runs:
         tag = f"{run['vin_v'] * 100:.0f}"

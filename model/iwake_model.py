@@ -115,8 +115,11 @@ class PumpTable:
     def __call__(self, vin_v, vout_v):
         """Pump current into VOUT in uA, from the table.
 
-        Along a row the current is interpolated in VOUT. Between rows it is interpolated
-        in the log of the current, linearly in VIN, wherever both rows deliver current.
+        Along a row the current is interpolated in VOUT. Across the rows it is
+        interpolated by PCHIP in the log of the current against VIN wherever every row
+        delivers current, since at the slow corner the log of the current bends against
+        VIN and a straight line between two rows falls short between them. Where a row
+        delivers none, the current is interpolated linearly between the two nearest rows.
         """
         if not self.vin_v[0] - 1e-9 <= vin_v <= self.vin_v[-1] + 1e-9:
             raise TableError(f"{self.where}: VIN {vin_v:g} V outside the table's {self.vin_v[0]:g} to {self.vin_v[-1]:g} V")
@@ -124,14 +127,13 @@ class PumpTable:
         if not self.ratio[0] - 1e-9 <= ratio <= self.ratio[-1] + 1e-9:
             raise TableError(f"{self.where}: VOUT {vout_v:g} V outside the table at VIN {vin_v:g} V")
         ratio = min(max(ratio, self.ratio[0]), self.ratio[-1])
-        upper = int(np.clip(np.searchsorted(self.vin_v, vin_v), 1, self.vin_v.size - 1))
-        lower = upper - 1
-        low, high = self._row(lower, ratio), self._row(upper, ratio)
-        share = (vin_v - self.vin_v[lower]) / (self.vin_v[upper] - self.vin_v[lower])
-        if low > FLOOR_UA and high > FLOOR_UA:
-            return math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
-        return low + share * (high - low)
-
+        vin_v = min(max(vin_v, self.vin_v[0]), self.vin_v[-1])
+        currents = np.array([self._row(index, ratio) for index in range(self.vin_v.size)])
+        if np.all(currents > FLOOR_UA):
+            if self.vin_v.size == 2:
+                return float(np.exp(np.interp(vin_v, self.vin_v, np.log(currents))))
+            return float(np.exp(PchipInterpolator(self.vin_v, np.log(currents))(vin_v)))
+        return float(np.interp(vin_v, self.vin_v, currents))
 
     def edge_charge_pc(self, vin_v, vout_v):
         """Charge that VOUT exchanges at each phase edge beyond the half period's delivery.

@@ -85,6 +85,26 @@ def test_log_interpolation_in_vin_follows_an_exponential():
     assert abs(linear / exact(0.38, 2.0) - 1) > 0.2
 
 
+def test_log_interpolation_in_vin_follows_a_bending_log():
+    print("log of the current bending against VIN, as at the slow corner: a straight line between rows falls short")
+    vins = [0.35, 0.40, 0.45, 0.50]
+
+    def exact(vin, ratio):
+        return math.exp(1.2 - 400 * (0.5 - vin) ** 2) * (3.95 - ratio)
+
+    pump = PumpTable(vins, RATIOS, [[exact(vin, ratio) for ratio in RATIOS] for vin in vins])
+    straight = math.exp(math.log(exact(0.35, 2.0)) + 0.6 * (math.log(exact(0.40, 2.0)) - math.log(exact(0.35, 2.0))))
+    missed = abs(straight / exact(0.38, 2.0) - 1)
+    assert missed > 0.1
+    assert abs(pump(0.38, 2.0 * 0.38) / exact(0.38, 2.0) - 1) < missed / 2
+
+
+def test_interpolation_in_vin_is_linear_where_a_row_delivers_nothing():
+    pump = PumpTable([0.35, 0.42, 0.5], RATIOS, [[-1.0] * len(RATIOS), [1.0] * len(RATIOS), [3.0] * len(RATIOS)])
+    assert pump(0.385, 0.385 * 2.0) == pytest.approx(0.0, abs=1e-9)
+    assert pump(0.46, 0.46 * 2.0) == pytest.approx(2.0, rel=1e-9)
+
+
 def test_table_refuses_vin_or_vout_outside_it():
     pump = linear_pump([0.35, 0.5], 0.2)
     with pytest.raises(TableError):

@@ -1,0 +1,192 @@
+# IWAKE datasheet results table
+#
+# Writes doc/results.rst, which doc/datasheet.rst includes, from the sign-off runs'
+# reports: build/signoff/NAME/report.json and build/signoff/NAME/spec/values.csv,
+# with each row's condition and limit from the configurations in signoff/.
+
+import argparse
+import csv
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CONFIGS = ("iwake", "iwake_pump")
+
+# Where each bench's figure comes from: the whole macro or the pump core with the
+# core extracted (E), a block's schematic alone (S), or the model (M).
+SOURCES = {"startup": "E", "fbb": "E", "leakage": "E", "detector": "S", "model": "M"}
+
+
+class ResultsError(Exception):
+    pass
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files that it includes, in order."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"cannot read {path}: {error}") from None
+    rows = []
+    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+        try:
+            rows += tomllib.loads((ROOT / include).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ResultsError(f"cannot read {include}: {error}") from None
+    return rows + data.get("spec", [])
+
+
+def values_of(path):
+    """{row: {corner: [values]}} from a run's values.csv."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise ResultsError(f"cannot read {path}; run signoff first") from None
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != ["row", "where", "value", "unit", "netlist"]:
+        raise ResultsError(f"{path} does not begin with the columns row, where, value, unit, netlist")
+    found = {}
+    for fields in reader:
+        if len(fields) != len(header):
+            raise ResultsError(f"{path}: unreadable line {','.join(fields)!r}")
+        entry = dict(zip(header, fields))
+        corner = entry["where"].split()[0] if entry["where"] else ""
+        if corner not in CORNERS:
+            raise ResultsError(f"{path}: unknown corner in {entry['where']!r}")
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            raise ResultsError(f"{path}: unreadable value {entry['value']!r} of row {entry['row']}") from None
+        found.setdefault(entry["row"], {}).setdefault(corner, []).append(value)
+    return found
+
+
+def report_of(path):
+    """The run's verdict and {row: item} of its spec check."""
+    try:
+        report = json.loads(path.read_text())
+    except OSError:
+        raise ResultsError(f"cannot read {path}; run signoff first") from None
+    except json.JSONDecodeError:
+        raise ResultsError(f"{path} is not JSON") from None
+    try:
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        return report["verdict"], items
+    except (KeyError, TypeError):
+        raise ResultsError(f"{path} has no spec check with items") from None
+
+
+def worst(row, values):
+    """The value furthest on the failing side of the row's limit."""
+    if not values:
+        return None
+    if "min" in row and "max" not in row:
+        return min(values)
+    if "max" in row and "min" not in row:
+        return max(values)
+    low, high = min(values), max(values)
+    return low if row["min"] - low > high - row["max"] else high
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}" if row["min"] != row["max"] else f"{row['min']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def shown(values):
+    if not values:
+        return "-"
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def status(row, item, values):
+    """met, missed (open in signoff/pending) or missed, from the run's item, or from the limit for a stretch row."""
+    if row.get("stretch"):
+        every = [value for corner in values.values() for value in corner]
+        if not every:
+            return "stretch, not measured"
+        return "stretch, met" if all(meets(row, value) for value in every) else "stretch, missed"
+    if item is None:
+        raise ResultsError(f"row {row['name']} has no item in the run's report")
+    if item["status"] == "pass":
+        return "met"
+    return "missed, open in signoff/pending" if item.get("pending") else f"missed ({item['status']})"
+
+
+def table(config):
+    rows = rows_of(config)
+    folder = ROOT / "build" / "signoff" / config
+    verdict, items = report_of(folder / "report.json")
+    values = values_of(folder / "spec" / "values.csv")
+    lines = []
+    for row in rows:
+        found = values.get(row["name"], {})
+        every = [value for corner in found.values() for value in corner]
+        bench = row["figure"].split(".")[0]
+        least = worst(row, every)
+        source = SOURCES.get(bench)
+        if source is None:
+            raise ResultsError(f"row {row['name']} reads bench {bench}, whose source is not known")
+        cells = [row["name"], row.get("about", ""), limit_text(row)]
+        cells += [shown(found.get(corner, [])) for corner in CORNERS]
+        cells += ["-" if least is None else f"{least:.4g}", source, status(row, items.get(row["name"]), found)]
+        lines.append(cells)
+    return verdict, lines
+
+
+def commit():
+    """The commit whose sign-off runs are read. Changes to the documents alone, which no run reads, are not counted."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc", ":!README.md"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def write(out, run_name):
+    header = ["Row", "Condition", "Limit", "tt", "ss_cold", "ff_hot", "Worst", "Source", "Status"]
+    text = [f".. Generated by doc/results.py from the reports of {run_name} in build/signoff, run at {commit()}; do not edit.", ""]
+    for config in CONFIGS:
+        verdict, lines = table(config)
+        text += [f".. list-table:: signoff run signoff/{config}.toml, at {commit()}: SIGNOFF {verdict}",
+                 "   :header-rows: 1", ""]
+        for cells in [header] + lines:
+            text.append(f"   * - {cells[0]}")
+            text += [f"     - {cell}" for cell in cells[1:]]
+        text.append("")
+    out.write_text("\n".join(text))
+    print(f"wrote {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the datasheet's results table from the last sign-off runs.")
+    parser.add_argument("--out", default="doc/results.rst")
+    parser.add_argument("--run-name", default="signoff run signoff/iwake.toml and signoff/iwake_pump.toml")
+    args = parser.parse_args()
+    try:
+        write(ROOT / args.out, args.run_name)
+    except ResultsError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
