@@ -35,6 +35,7 @@ sim: $(SETUP) layout
 # unit tests, then every sign-off configuration, then the open items
 test: $(SETUP) layout
 	$(PYTHON) -m pytest -v tests
+	$(PYTHON) doc/results.py --stamp
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

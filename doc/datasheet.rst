@@ -107,25 +107,32 @@ Integration
   for these currents.
 - **Output capacitor.** Place 20 pF from VOUT to VSS. The ripple figures and the
   model's ripple assume it.
-- **VOUT at ss_cold.** At the slow corner and 0 C the pump gives about 0.5 uA into
-  0.75 V, so a 1 uA load pulls VOUT down to a few tens of millivolts at VIN 0.35 V.
-  Keep the controller's draw below the pump's current at your worst corner (see the
-  pump's current curve) or start at a higher VIN.
+- **Load.** The last table under Electrical characteristics gives, by the model,
+  the largest constant load with which a start-up from 0 V reaches 0.75 V at each
+  corner and VIN. At VIN 0.35 V it is 2.37 uA at tt and 0.34 uA at ss_cold (model
+  bench of the run at commit 5602a72), so at the slow corner and 0 C a 1 uA load
+  pulls VOUT down to a few tens of millivolts; from VIN 0.38 V up the pump carries
+  1 uA there. Keep the controller's draw below that table's figure at your worst
+  corner and lowest VIN.
 - **Clamp.** With no load VOUT rises to the clamp's level, 1.46 to 1.77 V over the
-  corners at VIN 0.5 V, below the 1.95 V limit of the 1.8 V devices.
+  corners at VIN 0.5 V (row vout_max), below the 1.95 V limit.
 - **READY.** The detector is powered from VOUT and draws under 100 nA at VOUT 1.0
-  V. READY is valid once VOUT is above 0.5 V; below it READY follows VOUT's low
-  level. It does not fall promptly after a collapse of VOUT (see Unmet rows).
-- **Disable.** EN low stops the clock, discharges VOUT below 0.1 V within 50 us and
-  clears READY. The VIN current with EN low is under 1 uA at ff_hot.
+  V (row ready_iq). While a slow VOUT ramp is below 0.5 V, READY stays under 0.05 V
+  (row ready_low); read it as a logic level only once VOUT is above 0.5 V. It does
+  not fall promptly after a collapse of VOUT (see Unmet rows).
+- **Disable.** EN low parks both phases at VIN, discharges VOUT below 0.1 V within
+  50 us and clears READY (rows disable_vout and disable_ready). The VIN current with EN low is under 1 uA at ff_hot.
 
 Electrical characteristics
 --------------------------
 
-The table below is written by doc/results.py from the two sign-off runs' reports,
-and gives every row of the specification and of the project: its condition, limit,
-the figure at each corner, the worst figure, the source and the status. A dash
-marks a corner at which the row is not run. A stretch row gates nothing.
+The tables below are written by doc/results.py from the two sign-off runs'
+reports and run folders. The first two give every row of the specification and
+of the project: its condition, limit, the figure at each corner (a range where a
+row has mismatch samples), the worst figure, the source and the status. A dash
+marks a corner at which the row is not run, and "none" a run that gave no value.
+A stretch row gates nothing. The third compares the model with the whole macro, and the last
+gives the load that a start-up carries to 0.75 V.
 
 .. include:: results.rst
 
@@ -150,7 +157,10 @@ blocks' currents:
 
 benches/model.py makes these runs at each corner and compares the model's VOUT
 with the whole macro's transistors at 1 uA and VIN 0.35, 0.38 and 0.5 V, of which
-0.38 V is not in the pump table. Its largest distance is row model_vout.
+0.38 V is not in the pump table. Its largest distance is row model_vout: 5.1 mV at
+tt, 13.4 mV at ss_cold and 7.8 mV at ff_hot, against 30 mV (model bench of the run
+at commit 5602a72; the third table under Electrical characteristics gives each
+point and the ripple beside the transistors').
 
 To use the model on a run's parameters::
 

@@ -316,6 +316,29 @@ With VOUT held at exactly 0 V, ngspice stopped on the clock buffer's output at
 ss_cold and VIN 0.5 V (time step too small, with gear integration too). The lowest
 table point is now 0.1 VIN.
 
+The first sign-off run of the model bench (signoff run signoff/iwake.toml, extracted
+core, pump table at VIN 0.35, 0.42 and 0.5 V) put the model 397 mV from the
+transistors at ss_cold, against 13.2 mV at tt and 17.2 mV at ff_hot. Three causes
+were found, each by a bench run at ss_cold outside the sign-off run:
+
+- The whole macro at VIN 0.38 V was still rising by 3.4 mV every microsecond after
+  150 us. Run for 500 us it settled at 1.2247 V after about 400 us. An unsettled
+  run is now made again with 450 us of settling.
+- The log of the pump's current bends against VIN at ss_cold: the current grows six
+  times from 0.35 to 0.40 V and less than twice from 0.40 to 0.50 V, so a straight
+  line in log current between rows 70 mV apart fell 15 to 20% short between them,
+  and the model stopped at 0.648 V. The table now has rows at 0.35, 0.40, 0.45 and
+  0.5 V, and the current is interpolated across them by PCHIP in its log. With a
+  0.40 V row added, the straight line still gave 1.010 V and PCHIP gave 1.205 V.
+- At VIN 0.35 V the macro collapses to 0.038 V, and the model gave 0.080 V. The
+  table's first point started with V1, V2 and VAUX preset to VIN and gave 1.02 uA at
+  0.1 VIN, where a start from the operating point gives 0.59 uA, as the macro's
+  start-up from 0 V does. The preset is gone; the other points moved by 1 to 6%.
+
+With all three, the bench at ss_cold (signoff sim signoff/iwake.toml model --corner
+ss_cold) gave 13.4 mV: 0.0373 against 0.0377 V at VIN 0.35 V, 1.2112 against 1.2245
+V at 0.38 V, and 1.7203 against 1.7193 V at 0.5 V.
+
 READY at VIN 0.30 V
 -------------------
 

@@ -181,6 +181,17 @@ class Macro:
         drawn = load(vout_v) if callable(load) else load
         return self.pump(vin_v, vout_v) - float(drawn) - self.shunt_ua(vout_v)
 
+    def start_load_ua(self, vin_v, vout_v, points=400):
+        """Largest constant load with which a start-up from the table's bottom reaches vout_v.
+
+        It is the least net current that the pump leaves over the output blocks on the
+        way up, since the start-up stops wherever the load takes all of it.
+        """
+        bottom, top = self.pump.vout_range_v(vin_v)
+        if not bottom < vout_v <= top:
+            raise TableError(f"{self.where}: {vout_v:g} V is outside the table at VIN {vin_v:g} V")
+        return float(min(self.net_ua(vin_v, vout, 0.0) for vout in np.linspace(bottom, vout_v, points)))
+
     def settle_v(self, vin_v, load, step_v=0.005):
         """VOUT where a start-up from 0 V stops: the first VOUT at which the net current reaches zero."""
         bottom, top = self.pump.vout_range_v(vin_v)

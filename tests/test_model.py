@@ -105,6 +105,16 @@ def test_interpolation_in_vin_is_linear_where_a_row_delivers_nothing():
     assert pump(0.46, 0.46 * 2.0) == pytest.approx(2.0, rel=1e-9)
 
 
+def test_start_load_is_the_least_net_current_on_the_way_up():
+    macro = quiet_macro(linear_pump([0.35, 0.5], 0.2))
+    # I = (4 VIN - VOUT) / 0.2 falls with VOUT, so the least is at the target
+    assert macro.start_load_ua(0.35, 0.75) == pytest.approx((1.4 - 0.75) / 0.2, rel=1e-3)
+    dip = Curve(SWEEP, np.where((SWEEP > 0.3) & (SWEEP < 0.5), 2.0, 0.0))
+    assert quiet_macro(linear_pump([0.35, 0.5], 0.2), ready=dip).start_load_ua(0.35, 0.75) == pytest.approx((1.4 - 0.49) / 0.2 - 2.0, rel=0.01)
+    with pytest.raises(TableError):
+        macro.start_load_ua(0.35, 1.5)
+
+
 def test_table_refuses_vin_or_vout_outside_it():
     pump = linear_pump([0.35, 0.5], 0.2)
     with pytest.raises(TableError):

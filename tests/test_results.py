@@ -1,6 +1,7 @@
 # Tests of the datasheet's results table (doc/results.py)
 
 import importlib
+import json
 import sys
 
 import pytest
@@ -73,3 +74,47 @@ def test_status_and_limits():
     assert results.limit_text({"min": 0.5, "max": 0.7, "unit": "V"}) == "0.5 to 0.7 V"
     assert results.limit_text({"min": 2, "max": 2}) == "2"
     assert results.limit_text({"max": 30, "unit": "mV"}) == "at most 30 mV"
+
+
+def test_comparison_gives_the_model_less_the_transistors(tmp_path):
+    runs = {"tt": [{"vin_v": 0.35, "vout_v": 1.1913, "model_v": 1.1963, "ripple_mv": 23.1, "model_ripple_mv": 24.6}],
+            "ss_cold": [{"vin_v": 0.38, "vout_v": 1.2245, "model_v": 1.2112, "ripple_mv": 9.3, "model_ripple_mv": 8.0}],
+            "ff_hot": []}
+    for corner, found in runs.items():
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "model_parameters.json").write_text(json.dumps({"macro": found}))
+    lines = results.comparison(tmp_path)
+    assert lines[0] == ["tt", "0.35", "1.1913", "1.1963", "+5.0", "23.1", "24.6"]
+    assert lines[1][4] == "-13.3"
+
+
+@pytest.mark.parametrize("text", [None, "not json", "{}", '{"macro": [{"vin_v": 0.35}]}'])
+def test_comparison_fails_on_a_missing_or_damaged_run(tmp_path, text):
+    for corner in results.CORNERS:
+        (tmp_path / corner).mkdir()
+        if text is not None:
+            (tmp_path / corner / "model_parameters.json").write_text(text)
+    with pytest.raises(results.ResultsError):
+        results.comparison(tmp_path)
+
+
+def test_run_commit_needs_its_stamp(tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "STAMP", tmp_path / "commit.txt")
+    with pytest.raises(results.ResultsError):
+        results.run_commit()
+    results.stamp()
+    assert results.run_commit() == results.commit()
+
+
+def test_run_values_read_each_runs_printed_figure(tmp_path):
+    row = {"name": "ready_time", "figure": "startup.ready_us", "max": 100, "at": {"vdd": 0.35, "iload": 1e-6}}
+    for corner, value in (("tt", "23.7481"), ("ss_cold", "nan"), ("ff_hot", "13.2")):
+        run = tmp_path / "spec" / "startup" / f"{corner}_iload_1e-06_vdd_0.35"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"vout_v = 1.19\nready_us = {value}\n")
+    found = results.run_values(tmp_path, row)
+    assert found["tt"] == [23.7481] and found["ff_hot"] == [13.2]
+    assert results.shown(found["ss_cold"]) == "none"
+    (tmp_path / "spec" / "startup" / "tt_iload_1e-06_vdd_0.35" / "post.log").write_text("ready_us = soon\n")
+    with pytest.raises(results.ResultsError):
+        results.run_values(tmp_path, row)

@@ -40,12 +40,14 @@ ngspice deck in benches/.
 ## Results
 
 Every figure below comes from the sign-off run that `make test` makes
-(`signoff run signoff/iwake.toml`) at the three corners of CI: tt (0.35 V, 27 C),
+(`signoff run signoff/iwake.toml`, run at commit 5602a72) at the three corners of CI: tt (0.35 V, 27 C),
 ss_cold (ss, 0 C, MIM low) and ff_hot (ff, 70 C, MIM high). Where a row gives its
 own VIN, that VIN is used. The pump core is drawn, and every start-up, fbb and
 leakage figure (E in the Source column) simulates its extracted layout with the
 other blocks as schematics. Detector figures (S) come from the schematic of
-iwake_ready alone. A dash marks a corner at which the row is not run.
+iwake_ready alone. Model figures (M) come from the Python model, whose parameters
+come from block runs at the same corner in the same run. A dash marks a corner at
+which the row is not run.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,11 +61,16 @@ iwake_ready alone. A dash marks a corner at which the row is not run.
 | ready_hyst | READY hysteresis | at least 30 mV | 114.2 | 83.4 | 192.9 | S | met |
 | ready_hyst_mc | same, 30 mismatch samples at tt | at least 30 mV | 88.8 at least | - | - | S | met |
 | leak_off | VIN current with EN low, VIN 0.5 V | at most 1 uA | - | - | 0.495 | E | met |
-| model_vout | model against transistors at 1 uA | at most 30 mV | - | - | - | - | model written (model/iwake_model.py, benches/model.py), not yet run by sign-off |
+| model_vout | model against transistors at 1 uA, VIN 0.35, 0.38 and 0.5 V | at most 30 mV | 5.1 | 13.4 | 7.8 | M against E | met |
 | function_tt, function | READY at the end of a start-up, 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.00 | 1.08 | E | met at tt, missed at ss_cold |
 | ready_start | highest READY before VOUT reaches 0.5 V, 1 uA | at most 0.1 V | 0.012 | 0.007 | 0.036 | E | met |
 | ready_0v30 (stretch) | READY at VIN 0.30 V and 0.5 uA | at least 0.5 V | 0.000 | - | - | E | missed |
 | ripple (stretch) | VOUT peak to peak at 1 uA | at most 25 mV | 23.1 | - | - | E | met |
+
+The project's own rows model_vout_v and model_vout_top read the model's VOUT at 1
+uA and VIN 0.35 and 0.5 V against the specification's 0.75 V. The first is missed
+at ss_cold (0.035 V), where the model collapses as the transistors do; the second
+is met at every corner (1.41 V at ff_hot at worst).
 
 The project's own rows add the clock buffer's edges, the honest input of CLK and
 EN, READY's behaviour at restarts, after a collapse of VOUT and under mismatch at
@@ -107,9 +114,18 @@ These targets are outside CI:
 | `make crossings` | each block's shortest bench at four crossing corners (benches/crossings/) | about 11 minutes on two cores |
 | `make sweep` | the pump's sizing sweep at ss_cold (72 runs) | about 22 minutes on two cores |
 | `make devices` | the device currents of the design notes | not timed |
+| `make datasheet` | after `make test`: the datasheet's results table (doc/results.py) and curves (model/curves.py) from that run's folders | under a minute |
 
 `python3 benches/sweep/clock.py FOLDER...` compares clock paths, each a folder with
 its own iwake_clkbuf, iwake_pump and iwake_wells netlists.
+
+The datasheet, doc/datasheet.rst, gives every row with its condition, limit, figure
+at each corner, source (model, schematic or extracted core) and status, the
+model's comparison with the transistors, the curves of VOUT against load
+(doc/iwake_vout_load.png) and of the pump's current (doc/iwake_pump_current.png),
+and the integration notes. `make datasheet`, after `make test`, writes its table
+(doc/results.rst, by doc/results.py) and its curves (by model/curves.py) from that
+run.
 
 The design notes are in doc/design.rst, the reviews in doc/design_review.rst and
 the failures met while building in doc/failures.rst. doc/iwake_pump_layout.png
