@@ -86,6 +86,18 @@ product's clock gate could not supply. READY does not fall promptly after VOUT
 collapses. doc/design.rst records each attempt, and signoff/pending, which
 `make test` prints, lists every unmet row with its figure and reason.
 
+## Release
+
+`signoff run signoff/iwake_pump.toml --release` ends in SIGNOFF PASS: the drawn
+core is clean in DRC, matches in LVS, and meets fbb_gain on its extraction.
+`signoff run signoff/iwake.toml --release`, run at commit 9bfc105, fails, because the
+release bars allow no open item, and the 12 rows listed in signoff/pending stand
+open: vout_1ua, function, ready_time and ph_edge at ss_cold; clk_in, en_in, clk_off
+and en_off; ready_edges, ready_fall and ready_drops_high; and model_vout_v at
+ss_cold. Its figures equal those of the run above. So no release of IWAKE can be cut
+yet. signoff/pending gives each row's best figure and reason, and the attempts
+made are in doc/design.rst and doc/failures.rst.
+
 ## Use
 
 You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A with
