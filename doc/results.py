@@ -21,6 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("iwake", "iwake_pump")
 HEADROOM_VIN_V = (0.35, 0.38, 0.40, 0.45, 0.50)
+# The model bench's run folders, one for each corner
+MODEL_RUNS = ROOT / "build" / "signoff" / "iwake" / "spec" / "model"
 
 # Where each bench's figure comes from: the whole macro or the pump core with the
 # core extracted (E), a block's schematic alone (S), or the model (M).
@@ -210,7 +212,7 @@ def run_commit():
         raise ResultsError(f"cannot read {STAMP}; make test records it before its sign-off runs") from None
 
 
-def comparison(folder=ROOT / "build" / "signoff" / "iwake" / "spec" / "model"):
+def comparison(folder=MODEL_RUNS):
     """The model bench's whole-macro runs against the model, at each corner."""
     lines = []
     for corner in CORNERS:
@@ -230,16 +232,21 @@ def comparison(folder=ROOT / "build" / "signoff" / "iwake" / "spec" / "model"):
     return lines
 
 
-def headroom(folder=ROOT / "build" / "signoff" / "iwake" / "spec" / "model"):
+def model_corners(folder=MODEL_RUNS):
+    """{corner: (model, parameters)} from the model bench's run at each corner."""
+    try:
+        return {corner: iwake_model.load(folder / corner / "model_parameters.json") for corner in CORNERS}
+    except iwake_model.TableError as error:
+        raise ResultsError(str(error)) from None
+
+
+def headroom(folder=MODEL_RUNS):
     """The largest constant load in uA with which a start-up reaches VOUT 0.75 V, by the model."""
-    lines = []
-    for corner in CORNERS:
-        try:
-            macro, _ = iwake_model.load(folder / corner / "model_parameters.json")
-            lines.append([corner] + [f"{macro.start_load_ua(vin, 0.75):.2f}" for vin in HEADROOM_VIN_V])
-        except iwake_model.TableError as error:
-            raise ResultsError(str(error)) from None
-    return lines
+    try:
+        return [[corner] + [f"{macro.start_load_ua(vin, 0.75):.2f}" for vin in HEADROOM_VIN_V]
+                for corner, (macro, _) in model_corners(folder).items()]
+    except iwake_model.TableError as error:
+        raise ResultsError(str(error)) from None
 
 
 def rst_table(title, header, lines):

@@ -1,7 +1,6 @@
 # IWAKE output model
 
 import json
-import math
 from pathlib import Path
 
 import numpy as np
@@ -130,8 +129,7 @@ class PumpTable:
         vin_v = min(max(vin_v, self.vin_v[0]), self.vin_v[-1])
         currents = np.array([self._row(index, ratio) for index in range(self.vin_v.size)])
         if np.all(currents > FLOOR_UA):
-            if self.vin_v.size == 2:
-                return float(np.exp(np.interp(vin_v, self.vin_v, np.log(currents))))
+            # Between two rows PCHIP is the straight line.
             return float(np.exp(PchipInterpolator(self.vin_v, np.log(currents))(vin_v)))
         return float(np.interp(vin_v, self.vin_v, currents))
 

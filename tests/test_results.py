@@ -118,3 +118,10 @@ def test_run_values_read_each_runs_printed_figure(tmp_path):
     (tmp_path / "spec" / "startup" / "tt_iload_1e-06_vdd_0.35" / "post.log").write_text("ready_us = soon\n")
     with pytest.raises(results.ResultsError):
         results.run_values(tmp_path, row)
+
+
+def test_model_corners_fail_on_a_missing_run(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.model_corners(tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.headroom(tmp_path)
