@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: sim test pytest signoff devices sweep crossings layout picture curves datasheet clean
+.PHONY: sim test pytest signoff devices ramp sweep crossings layout picture curves datasheet clean
 
 # install Python packages once
 $(SETUP): requirements.txt
@@ -51,6 +51,10 @@ pytest: $(SETUP) layout
 # device currents per micron at the three corners
 devices: $(SETUP)
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/iwake.toml devices --corner $$corner; done
+
+# READY on VOUT ramps at 1, 2.5 and 5 times the typical restart slope, outside CI
+ramp: $(SETUP)
+	for corner in tt ss_cold ff_hot; do signoff sim benches/sweep/ready_ramp.toml ramp -j 3 --out build/ramp/$$corner --corner $$corner --at slope=0.714,1.785,3.57 || exit 1; done
 
 # pump sizing sweep at ss_cold, outside CI
 sweep: $(SETUP)

@@ -3,7 +3,8 @@
 
 .param iload=1e-6
 .param restart=0
-.param tsettle=150u
+* A start at 2 uA is still moving after 150 us at tt, so it settles for longer.
+.param tsettle={iload > 1.5e-6 ? 300u : 150u}
 .param toff=50u
 .param trestart=60u
 .param ton={5u+tsettle}

@@ -672,6 +672,163 @@ buffer. The present buffer is therefore kept, with rows clk_in, en_in, clk_off a
 en_off listed in signoff/pending. The variants were run in the build folder and are
 not part of the project, and the figures above are copied from their tables.
 
+
+Gate-boosted phase drivers
+--------------------------
+
+The next clock path moves the gates of the phase drivers to a boost rail VB. Before
+a buffer was built, the output stage was probed with ideal gate sources (15 ns edges,
+10 ns dead time) on a 24-unit pump with 240 um NMOS and 160 um PMOS switches and its
+wells, VOUT held at 0.75 V, ss_cold with MIM low. The probe decks are in
+benches/sweep/boosted/, and ``python3 benches/sweep/boosted/run.py drive_nmos`` (or
+``drive_pmos``) with ``--at`` sweeps runs them on a copy of the pump scaled to 24 units,
+with the drawn 24-unit well areas. The figures are from the schematic.
+
+.. list-table:: Current into 0.75 V at ss_cold with an NMOS pull-up (body on the phase) and an NMOS pull-down, both gated from 0 to VB (uA)
+   :header-rows: 1
+
+   * - VB (V)
+     - pull-up 20 um
+     - pull-up 30 um
+     - pull-up 40 um
+     - pull-up 80 um
+   * - 0.70, pull-down 10 um
+     - 0.057
+     - 
+     - 0.088
+     - 0.150
+   * - 0.80, pull-down 10 um
+     - 
+     - 0.550
+     - 0.623
+     - 
+   * - 0.85, pull-down 10 um
+     - 
+     - 0.918
+     - 1.007
+     - 
+   * - 0.90, pull-down 10 um
+     - 1.146
+     - 
+     - 1.332
+     - 1.455
+   * - 0.90, pull-down 20 um
+     - 1.173
+     - 
+     - 1.366
+     - 1.500
+   * - 0.95, pull-down 10 um
+     - 
+     - 1.473
+     - 1.515
+     - 
+   * - 1.00, pull-down 10 um
+     - 
+     - 1.577
+     - 1.600
+     - 
+
+An NMOS pull-up has to lift the phase to VIN, so it needs VB of about VIN plus 0.55 V
+at ss_cold. Below 0.85 V it collapses. Its gate is small, and at tt with VB of 1.0 V
+the 40/10 um stage gives 4.28 uA into 1.0 V for 22.6 uA from VIN (3.89 uA into 1.1 V
+for 21.4 uA), the gate charge not counted.
+
+.. list-table:: Current into 0.75 V at ss_cold with a PMOS pull-up (gate 0 to VIN, n-well on VSS) and a boosted NMOS pull-down (uA)
+   :header-rows: 1
+
+   * - VB (V)
+     - 600 um, pull-down 10 / 20 / 40 um
+     - 1000 um, pull-down 10 / 20 / 40 um
+   * - 0.65
+     - 0.997 / 1.176 / 1.239
+     - 1.035 / 1.276 / 1.385
+   * - 0.75
+     - 1.196 / 1.241 / 1.263
+     - 1.329 / 1.397 / 1.429
+   * - 0.85
+     - 1.228 / 1.251 / 1.261
+     - 1.380 / 1.418 / 1.434
+
+The PMOS pull-up tolerates a low rail, but its 3 pF gate is swung from VIN (about
+2.1 uA a phase at tt), and the device that lifts that gate at ss_cold is itself a
+PMOS of about 120 um whose gate must come from the VB domain.
+
+With stiff phases (VB of 1.3 V, 80/20 um) the same pump gives 1.62, 1.51, 1.37 and
+1.06 uA into 0.9, 1.0, 1.1 and 1.2 V at ss_cold. A rail built like the pump therefore
+holds about 1.0 V under the 0.5 to 0.7 uA that the boosted gates, the shifters and
+the rail's own drivers take, only if it has three stages and a third to a half of the
+pump's capacitance. The rail probes in benches/sweep/boosted/ (run by ``run.py`` as
+above, ss_cold, schematic, wells biased by ideal sources) show where the drive has to
+come from.
+
+.. list-table:: Boost rail probes at ss_cold, output held by a source
+   :header-rows: 1
+
+   * - Rail
+     - Drive
+     - Output
+     - Current delivered (nA)
+     - VIN current (uA)
+   * - three stages, 8 units, 80/53 um
+     - VIN inverters, 200/50 um, from sharp VIN-level inputs
+     - 1.0 V
+     - 203
+     - 2.33
+   * - same
+     - VIN inverters, 400/100 um
+     - 1.0 V
+     - 351
+     - 3.31
+   * - same
+     - NMOS pull-up and pull-down gated from 0 to 1.0 V, 10/4 um
+     - 1.0 V
+     - 581
+     - 3.44
+   * - three stages, 12 units, 120/80 um
+     - same, 20/8 um
+     - 1.0 V
+     - 892
+     - 5.24
+   * - one stage, 4 pF, 40/40 um
+     - ideal phases through 1 kohm
+     - 0.6 V
+     - 282
+     - 
+   * - same
+     - VIN inverters, 100/25 um, from sharp inputs
+     - 0.6 V
+     - 191
+     - 0.91
+
+A rail clocked from VIN needs inverters of several hundred microns with sharp inputs,
+and an honest front end cannot give such inputs at ss_cold. A rail whose drivers are
+boosted is stiff, but it has no drive until VB exists. Its own drivers are then the
+problem. Five buffers were built
+around such a rail, and none of them started at ss_cold (doc/failures.rst, Gate-boosted
+clock buffer). From every node at 0 V, nothing powered from VIN alone can swing a rail
+of several picofarads within the start-up budget, because an NMOS with VIN of gate
+drive passes about 11 nA per um at ss_cold, and a rail that is clocked from VB has no
+drive until VB exists.
+
+The pieces that work are therefore known: an NMOS output stage on VB of 1.0 V, a
+rail of about 8 units on boosted drivers to hold it, a VIN-level input chain with
+PMOS at 0.15 of the NMOS width (benches/sweep/boosted/chain.sp) and a capacitive gate
+doubler for start-up pull-downs (benches/sweep/boosted/start_rail.sp). What is
+missing is a start path that lifts VB from 0 V to about 0.85 V within about 10 us at
+ss_cold from VIN-level drive alone, because the pump itself needs about 80 us to
+reach READY's threshold once its phases are strong.
+
+The pump was also drawn at 24 units with 240/160 um switches (``layout/iwake_pump.py
+--units 24 --nmos-width 240``, with the netlist and well areas to match). That core
+measured 278.3 x 474.7 um (0.132 mm2, 0.073 mm2 of MIM and 4236 fF of wiring), was
+clean in DRC, matched in LVS and gave a gain of 1.41 on its extraction
+(``signoff run signoff/iwake_pump.toml``, run outside CI). With the landed buffer the
+larger pump raised the typical VIN current at 2 uA to 26.7 uA and still collapsed at
+ss_cold (0.046 V), because the buffer's edges slow further under the larger load
+(``signoff sim signoff/iwake.toml startup`` at tt and ss_cold with the 24-unit core
+extracted). The resize waits for a buffer that can drive it, so the landed pump stays
+at 16 units.
+
 Clamp
 -----
 

@@ -257,3 +257,67 @@ the clock buffer and the clamp were not part of that review.
      - The wording was corrected. A restart from there is faster, which no row
        limits.
      - restart rows
+
+Review of the gate-boosted phase drivers
+----------------------------------------
+
+The plan's revision for the slow corner moves the phase drivers' gates to a boost
+rail VB. Before any buffer was built, one outside reviewer estimated five cases by
+hand from the specification and the plan, and each was then probed with ideal gate
+waveforms on the landed schematic pump. The buffer itself has not been made to work
+yet (doc/failures.rst, Gate-boosted clock buffer), so the runs listed here are probes
+and bench runs of the landed design, and no row of the new buffer exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The typical budget at 2 uA. Two 1000 um PMOS pull-ups take about 3.8 uA of
+       gate charge and leak about 4 nA/um with forward body bias, so iin_2ua can pass
+       25 uA.
+     - high
+     - An all-NMOS output stage was probed instead of the PMOS pull-ups, since its
+       gates are small. At tt with VB of 1.0 V and 40/10 um devices the 24-unit pump
+       gives 4.28 uA into 1.0 V for 22.6 uA from VIN, gate charge not counted
+       (benches/sweep/boosted/drive_nmos.sp). The start-up bench at tt and 2 uA was
+       not run with a boosted buffer, because none works. The landed design now
+       settles for 300 us at 2 uA and draws 23.6 uA there.
+     - iin_2ua and settle_2ua. The row iin_all is not built.
+   * - The rail's level. Into 0.75 V the pump's current falls from 1.41 to 0.82 uA
+       as the boosted gates fall from 0.65 to 0.55 V, and a lone doubler cannot hold
+       0.65 V under its load at ss_cold.
+     - high
+     - With an NMOS output stage the rail must hold about 0.9 V at ss_cold (1.15 to
+       1.50 uA into 0.75 V at 0.90 V, under 0.2 uA at 0.70 V). A three-stage rail of
+       8 units on boosted drivers gives 581 nA into 1.0 V, and the same rail on
+       VIN-level drivers 203 nA (benches/sweep/boosted/, design notes).
+     - The row vb_v is not built.
+   * - The start under load. With ideal boosted gates the 24-unit pump reaches 0.6 V
+       at 81 us from every node at 0 V under 1 uA at ss_cold.
+     - high
+     - Not resolved. None of the boosted buffers built lifted VB above 0.36 V at
+       ss_cold, so the pump's own start time was never reached.
+     - ready_time, vout_1ua and function at ss_cold (missed, in signoff/pending)
+   * - Level shifters with unequal edges let a phase's pull-up and pull-down overlap.
+     - high
+     - The buffers built make dead time in the VB domain from each output device's
+       own gate, with NOR loops after single-input shifters whose pull-ups are cut
+       off by a capacitively shifted gate. None reached a working phase, so no dead
+       time was measured.
+     - Not covered yet
+   * - READY on a restart. restart_ready_start was 0.131 V when VOUT rose at
+       0.7 V/us, and a stiffer pump raises the slope 2 to 2.5 times.
+     - medium
+     - Checked on the landed design. The steepest restart slope is 0.71 V/us at tt
+       and 0.50 V/us at ss_cold and ff_hot, with READY at 0.079, 0.037 and 0.033 V.
+       On a ramp from rest (``make ramp``) READY stays at or below 0.047 V at
+       2.5 times the tt slope and at or below 0.052 V at 5 times, at every corner. A ramp from rest
+       misses the restart's stored state: driven with the whole restart history
+       on the detector alone, without the discharge switch's clearing device, READY
+       reached 0.098 V at ss_cold, and a faster ramp lowered it. The slope is
+       therefore not the risk, and no change was made.
+     - restart_ready_start; ``make ramp`` outside CI

@@ -350,3 +350,67 @@ between the last two windows). That is 25 mV below READY's rising threshold of
 0.555 V at tt, so a longer wait does not assert READY. Lowering the threshold would
 take the mismatch samples at tt (lowest 0.514 V) below the 0.5 V floor of
 ready_rise, so the row stays missed. This is one recorded attempt.
+
+Gate-boosted clock buffer
+-------------------------
+
+Attempts were made on a clock buffer whose phase drivers take their gates from a
+boost rail VB. Each ran with the 24-unit pump (240 um NMOS and 160 um PMOS
+switches) as a schematic at ss_cold, VIN 0.35 V, with VOUT held at 0.75 V and every
+buffer node starting at 0 V. The first three count as the attempts on vout_1ua for this design,
+and none of the five reached a working phase. The runs were made with scratch decks in
+the build folder. benches/sweep/boosted/ keeps the netlist of the third attempt and
+its decks, and the other four are described here only.
+
+The first attempt had an all-NMOS output stage. Each phase had a pull-up NMOS from
+VIN with its body on the phase and a pull-down NMOS, both gated from VB through a
+capacitively shifted level shifter and a dead-time loop of NOR gates. VB came from a
+three-stage cross-coupled rail of 10 pF a capacitor, clocked by the same gates. VB
+stayed at 0.08 to 0.10 V for 20 us. Nothing powered from VIN alone could swing the
+rail, because its only VIN-level drive was a 4 um start path whose NMOS carries
+about 40 nA at ss_cold, and the rail's caps need microamperes.
+
+The second attempt added a start rail of three 0.29 pF stages with 4 um switches,
+clocked straight from the VIN front end. Its first top plate swung from -0.03 to
+0.29 V instead of VIN to 2 VIN, because its 4 um refill NMOS at VIN of gate drive
+could not recharge it within a half-period, and its island selector sat below VIN.
+VB stayed at 0.08 V.
+
+The third attempt drove the main rail's bottom plates from VIN-level inverters with
+100 um NMOS, fed from the front end, in parallel with the boosted pull-downs. The
+front end's second node then swung only 0.04 to 0.16 V under that gate load. VB was
+0.27 V 5 us after EN and 0.36 V from 20 us to the end of the 80 us run, short of the
+0.9 V that the NMOS pull-ups need (``python3 benches/sweep/boosted/run.py point``).
+
+Two more starts were tried after these. In the fourth, tapered start drivers from
+the front end (six stages to 200/400 um tri-state outputs, released once VB passes
+about two thresholds) drove PH1 and PH2 themselves, and the rail hung on the phases.
+With VOUT held at 0.75 V, PH1 swung 0.13 to 0.36 V and PH2 0.22 to 0.35 V, the rail's
+first stage sat below VIN (0.17 to 0.28 V) and VB stayed at 0.03 V. In the fifth, the
+landed buffer served as the start driver, its footer gated by the start detector. The
+detector's 2 um gate could not charge the 8000 um footer, so the start signal reached
+0.32 V after 40 us and VB did not rise. Neither is kept.
+
+Three later arrangements kept the rail's own boosted drivers and gave it a start
+path from the front end alone: tapered VIN-level chains to tri-state start drivers on
+the rail's bottom plates, a separate small start rail, and start pull-downs gated
+from a capacitive gate doubler on the front end. Each lost its pulses in the VIN-level
+chain at ss_cold, so the start drivers never toggled and VB stayed between 0.1 and
+0.27 V. The cause was the PMOS sizing, not the taper. With PMOS at a quarter of the
+NMOS width a rise at ss_cold is about five times faster than a fall, so the duty cycle
+moved by about 15% a stage (42, 73, 28 and 90% over four stages) until the pulses
+vanished. With PMOS at 0.15 of the NMOS width and a taper of 1.5, a six-stage chain
+from a NOR input stage holds 47 and 53% at ss_cold and toggles fully at tt and ff_hot
+(benches/sweep/boosted/chain.sp). With that chain the start drivers swung the rail's
+bottom plates only 0.07 to 0.31 V after 40 us, the rail's first stage stayed below VIN
+and VB reached 0.08 V, because a cross-coupled rail on VIN-level drive starts as slowly
+as the pump itself. The gate
+doubler itself works on a sharp enough input (benches/sweep/boosted/start_rail.sp):
+its nodes swing from 0.25 to 0.58 V, and a start rail of 4 units with 40 um drivers
+from it delivers 66 to 87 nA into 0.9 V.
+
+The cause is common to all of them. At ss_cold and VIN 0.35 V an NMOS with VIN of gate
+drive passes about 11 nA per um even with forward body bias, so whatever first
+swings the rail's capacitors from VIN alone is either wide enough to cost the front
+end its own edges or too weak to lift VB within the start-up budget. A rail that
+bootstraps itself from VB has no drive until VB exists. The fix is not found yet.

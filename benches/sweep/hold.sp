@@ -32,7 +32,7 @@ xpump vin 0 ph1 ph2 out v1 v2 vaux a1 b1 a2 b2 a3 b3 ax bx pw1 pw2 pw3 pwx iwake
 xwells1 0 vin v1 a1 b1 pw1 vin vin v1 iwake_wells island_area={island_area} island_perimeter={island_perimeter} nplus_area={nplus_area} nplus_low_area={nplus_low_area} pplus_area={pplus_area} pplus_high_area={pplus_high_area} nwell_area={nwell_area} nwell_perimeter={nwell_perimeter}
 xwells2 0 v1 v2 a2 b2 pw2 v1 v1 v2 iwake_wells island_area={island_area} island_perimeter={island_perimeter} nplus_area={nplus_area} nplus_low_area={nplus_low_area} pplus_area={pplus_area} pplus_high_area={pplus_high_area} nwell_area={nwell_area} nwell_perimeter={nwell_perimeter}
 xwells3 0 v2 out a3 b3 pw3 v2 v2 vaux iwake_wells island_area={island_area} island_perimeter={island_perimeter} nplus_area={nplus_area} nplus_low_area={nplus_low_area} pplus_area={pplus_area} pplus_high_area={pplus_high_area} nwell_area={nwell_area} nwell_perimeter={nwell_perimeter}
-xwellsx 0 v2 vaux ax bx pwx v2 v2 vaux iwake_wells island_area=150 island_perimeter=49 nplus_area=4.64 nplus_low_area=9.28 pplus_area=9.28 pplus_high_area=18.56 nwell_area=149 nwell_perimeter=49
+xwellsx 0 v2 vaux ax bx pwx v2 v2 vaux iwake_wells island_area=425.5 island_perimeter=85.5 nplus_area=4.64 nplus_low_area=9.28 pplus_area=9.28 pplus_high_area=18.56 nwell_area=116 nwell_perimeter=43.7
 
 * body-tied reference pump
 xref vin_ref 0 ph1_ref ph2_ref out_ref v1_ref v2_ref a1_ref b1_ref a2_ref b2_ref a3_ref b3_ref iwake_pump_ref

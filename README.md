@@ -86,6 +86,14 @@ product's clock gate could not supply. READY does not fall promptly after VOUT
 collapses. doc/design.rst records each attempt, and signoff/pending, which
 `make test` prints, lists every unmet row with its figure and reason.
 
+A buffer whose phase drivers take their gates from a boost rail VB is the planned
+fix, and it is not built yet. Probes with ideal gate waveforms show that an all-NMOS
+output stage with its gates at 0.9 V gives 1.33 uA into 0.75 V at ss_cold from a
+24-unit pump. No buffer built so far lifts VB from 0 V to that level at ss_cold with
+drive from VIN alone. doc/design.rst (Gate-boosted phase drivers) gives the probes,
+and doc/failures.rst the attempts. The start-up run at 2 uA now settles for 300 us,
+and the project row settle_2ua holds it to 10 mV, so iin_2ua is a settled figure.
+
 ## Release
 
 `signoff run signoff/iwake_pump.toml --release` ends in SIGNOFF PASS: the drawn
@@ -126,10 +134,14 @@ These targets are outside CI:
 | `make crossings` | each block's shortest bench at four crossing corners (benches/crossings/) | about 11 minutes on two cores |
 | `make sweep` | the pump's sizing sweep at ss_cold (72 runs) | about 22 minutes on two cores |
 | `make devices` | the device currents of the design notes | not timed |
+| `make ramp` | READY's detector on VOUT ramps at 1, 2.5 and 5 times the typical restart slope (benches/sweep/ready_ramp.sp) | under a minute |
 | `make datasheet` | after `make test`: the datasheet's results table (doc/results.py) and curves (model/curves.py) from that run's folders | under a minute |
 
 `python3 benches/sweep/clock.py FOLDER...` compares clock paths, each a folder with
 its own iwake_clkbuf, iwake_pump and iwake_wells netlists.
+`python3 benches/sweep/boosted/run.py BENCH --at NAME=VALUES` runs the probes of the
+gate-boosted drivers (output stages, rails, input chain, the third buffer attempt) on a
+copy of the pump scaled to 24 units.
 
 The datasheet, doc/datasheet.rst, gives every row with its condition, limit, figure
 at each corner, source (model, schematic or extracted core) and status, the
