@@ -110,7 +110,7 @@ Integration
 - **Load.** The last table under Electrical characteristics gives, by the model,
   the largest constant load with which a start-up from 0 V reaches 0.75 V at each
   corner and VIN. At VIN 0.35 V it is 2.37 uA at tt and 0.34 uA at ss_cold (model
-  bench of the run at commit 5602a72), so at the slow corner and 0 C a 1 uA load
+  bench of the run at commit 3bce507), so at the slow corner and 0 C a 1 uA load
   pulls VOUT down to a few tens of millivolts; from VIN 0.38 V up the pump carries
   1 uA there. Keep the controller's draw below that table's figure at your worst
   corner and lowest VIN.
@@ -159,7 +159,7 @@ benches/model.py makes these runs at each corner and compares the model's VOUT
 with the whole macro's transistors at 1 uA and VIN 0.35, 0.38 and 0.5 V, of which
 0.38 V is not in the pump table. Its largest distance is row model_vout: 5.1 mV at
 tt, 13.4 mV at ss_cold and 7.8 mV at ff_hot, against 30 mV (model bench of the run
-at commit 5602a72; the third table under Electrical characteristics gives each
+at commit 3bce507; the third table under Electrical characteristics gives each
 point and the ripple beside the transistors').
 
 To use the model on a run's parameters::

@@ -40,7 +40,7 @@ ngspice deck in benches/.
 ## Results
 
 Every figure below comes from the sign-off run that `make test` makes
-(`signoff run signoff/iwake.toml`, run at commit 5602a72) at the three corners of CI: tt (0.35 V, 27 C),
+(`signoff run signoff/iwake.toml`, run at commit 3bce507) at the three corners of CI: tt (0.35 V, 27 C),
 ss_cold (ss, 0 C, MIM low) and ff_hot (ff, 70 C, MIM high). Where a row gives its
 own VIN, that VIN is used. The pump core is drawn, and every start-up, fbb and
 leakage figure (E in the Source column) simulates its extracted layout with the
@@ -53,7 +53,7 @@ which the row is not run.
 |---|---|---|---|---|---|---|---|
 | vout_1ua | VOUT at 1 uA, VIN 0.35 V | at least 0.75 V | 1.19 | 0.038 | 1.08 | E | missed at ss_cold |
 | vout_max | VOUT with no load, VIN 0.5 V | at most 1.95 V | 1.69 | 1.77 | 1.46 | E | met |
-| iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.7 | - | - | E | met |
+| iin_2ua | VIN current at 2 uA, VIN 0.35 V | at most 25 uA | 23.6 | - | - | E | met |
 | fbb_gain | current into 0.6 V over the body-tied pump, VIN 0.35 V | at least 1.3 | - | 1.47 | - | E | met |
 | ready_time | READY after EN, 1 uA, VIN 0.35 V | at most 100 us | 23.7 | none | 13.2 | E | missed at ss_cold |
 | ready_rise | VOUT at which READY rises | 0.50 to 0.70 V | 0.555 | 0.570 | 0.649 | S | met |
