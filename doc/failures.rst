@@ -357,10 +357,13 @@ Gate-boosted clock buffer
 Attempts were made on a clock buffer whose phase drivers take their gates from a
 boost rail VB. Each ran with the 24-unit pump (240 um NMOS and 160 um PMOS
 switches) as a schematic at ss_cold, VIN 0.35 V, with VOUT held at 0.75 V and every
-buffer node starting at 0 V. The first three count as the attempts on vout_1ua for this design,
-and none of the five reached a working phase. The runs were made with scratch decks in
-the build folder. benches/sweep/boosted/ keeps the netlist of the third attempt and
-its decks, and the other four are described here only.
+buffer node starting at 0 V. The first three count as the attempts on vout_1ua for
+this design, and none of the eight arrangements below reached a working phase. The
+runs were made with scratch decks in the build folder. benches/sweep/boosted/ keeps
+the netlist of the third attempt and its decks, and the others are described here
+only. The second and fourth were read from ngspice runs without the kit's
+ngbehavior setting, so their devices with more than one finger were modelled
+differently. The others ran through ``signoff sim``.
 
 The first attempt had an all-NMOS output stage. Each phase had a pull-up NMOS from
 VIN with its body on the phase and a pull-down NMOS, both gated from VB through a
@@ -404,8 +407,7 @@ from a NOR input stage holds 47 and 53% at ss_cold and toggles fully at tt and f
 (benches/sweep/boosted/chain.sp). With that chain the start drivers swung the rail's
 bottom plates only 0.07 to 0.31 V after 40 us, the rail's first stage stayed below VIN
 and VB reached 0.08 V, because a cross-coupled rail on VIN-level drive starts as slowly
-as the pump itself. The gate
-doubler itself works on a sharp enough input (benches/sweep/boosted/start_rail.sp):
+as the pump itself. The gate doubler itself works on a sharp enough input (benches/sweep/boosted/start_rail.sp):
 its nodes swing from 0.25 to 0.58 V, and a start rail of 4 units with 40 um drivers
 from it delivers 66 to 87 nA into 0.9 V.
 
