@@ -803,7 +803,7 @@ come from.
 A rail clocked from VIN needs inverters of several hundred microns with sharp inputs,
 and an honest front end cannot give such inputs at ss_cold. A rail whose drivers are
 boosted is stiff, but it has no drive until VB exists. Its own drivers are then the
-problem. Five buffers were built
+problem. Eight arrangements were built
 around such a rail, and none of them started at ss_cold (doc/failures.rst, Gate-boosted
 clock buffer). From every node at 0 V, nothing powered from VIN alone can swing a rail
 of several picofarads within the start-up budget, because an NMOS with VIN of gate
