@@ -104,7 +104,8 @@ Integration
   corners; EN feeds the clock buffer's p-well through 20 kohm and delivers 0.44 to
   2.0 uA. The specification asks 0.2 uA of each, and these rows are unmet (see
   Unmet rows). The gate that drives CLK and EN must be powered from VIN and sized
-  for these currents.
+  for these currents. Counted with VIN, these take the typical input at 2 uA to
+  31.7 uA, above the specification's 25 uA.
 - **Output capacitor.** Place 20 pF from VOUT to VSS. The ripple figures and the
   model's ripple assume it.
 - **Load.** The last table under Electrical characteristics gives, by the model,
@@ -219,7 +220,10 @@ signoff/pending lists every row not met, with its best figure and its reason, an
   comparison.
 - **Input currents.** clk_in, en_in, clk_off and en_off: CLK and EN drive the
   buffer directly (see Integration). The honest input stage that meets 0.2 uA costs
-  46.8 uA of VIN current at tt, which breaks iin_2ua.
+  46.8 uA of VIN current at tt, which breaks iin_2ua. iin_all: counted with what
+  CLK and EN draw, the typical input at tt and 2 uA is 31.7 uA against 25 uA (VIN
+  23.6 uA at 2 uA, CLK 7.6 and EN 0.5 uA read at 1 uA; run at commit 3bce507,
+  extracted core).
 - **READY after a collapse.** ready_fall, ready_edges at ss_cold and
   ready_drops_high at ff_hot, from the detector bench alone.
 - **ready_0v30** (stretch): at VIN 0.30 V VOUT settles at 0.530 V at tt, below

@@ -286,7 +286,8 @@ and bench runs of the landed design, and no row of the new buffer exists.
        (benches/sweep/boosted/drive_nmos.sp). The start-up bench at tt and 2 uA was
        not run with a boosted buffer, because none works. The landed design now
        settles for 300 us at 2 uA and draws 23.6 uA there.
-     - iin_2ua and settle_2ua. The row iin_all is not built.
+     - iin_2ua and settle_2ua. iin_all is missed: 31.7 uA with CLK and EN
+       (signoff/pending).
    * - The rail's level. Into 0.75 V the pump's current falls from 1.41 to 0.82 uA
        as the boosted gates fall from 0.65 to 0.55 V, and a lone doubler cannot hold
        0.65 V under its load at ss_cold.

@@ -70,7 +70,9 @@ which the row is not run.
 The project's own rows model_vout_v and model_vout_top read the model's VOUT at 1
 uA and VIN 0.35 and 0.5 V against the specification's 0.75 V. The first is missed
 at ss_cold (0.035 V), where the model collapses as the transistors do; the second
-is met at every corner (1.41 V at ff_hot at worst).
+is met at every corner (1.41 V at ff_hot at worst). Counted with what CLK and EN
+draw, which the product supplies from VIN, the typical input at 2 uA is 31.7 uA,
+above the specification's 25 uA (iin_all, missed).
 
 The project's own rows add the clock buffer's edges, the honest input of CLK and
 EN, READY's behaviour at restarts, after a collapse of VOUT and under mismatch at
